@@ -1,0 +1,39 @@
+# sg13cells: `make` builds every cell and runs signoff on each configuration; `make test` is what CI runs.
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all venv gds png signoff test pytest clean
+
+all: gds signoff
+
+$(PY): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $(PY)
+
+venv: $(PY)
+
+# Every showcase cell's GDS (build/gds) and schematic netlist (build/netlists).
+gds: $(PY)
+	$(PY) -m sg13cells build --out build
+
+# A PNG of each built cell with the kit's layer view (build/png), for looking at the cells.
+png: gds
+	mkdir -p build/png
+	for g in build/gds/*.gds; do c=$$(basename $$g .gds); klayout -zz -r scripts/png.py -rd gds=$$g -rd png=build/png/$$c.png || exit 1; done
+
+# signoff run for each configuration; its verdict is the last line of each run.
+signoff: gds
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+pytest: $(PY)
+	$(PY) -m pytest -q
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+"""GDS layer numbers of SG13G2 used by this library, as (layer, datatype).
+
+Names follow the kit's layer names; purposes are 'drawing', 'pin' and 'text' (port labels, as the kit's LVS deck reads them).
+A test compares every number with the kit's sg13g2.map (metals and vias) and with the
+layer properties file of the kit (sg13g2.lyp) for the front-end layers the map does not list.
+"""
+
+LAYERS = {
+    ("Activ", "drawing"): (1, 0),
+    ("GatPoly", "drawing"): (5, 0),
+    ("Cont", "drawing"): (6, 0),
+    ("nSD", "drawing"): (7, 0),
+    ("Metal1", "drawing"): (8, 0),
+    ("Metal1", "pin"): (8, 2),
+    ("Metal1", "text"): (8, 25),
+    ("Metal2", "drawing"): (10, 0),
+    ("Metal2", "pin"): (10, 2),
+    ("Metal2", "text"): (10, 25),
+    ("pSD", "drawing"): (14, 0),
+    ("Via1", "drawing"): (19, 0),
+    ("Via2", "drawing"): (29, 0),
+    ("Metal3", "drawing"): (30, 0),
+    ("Metal3", "pin"): (30, 2),
+    ("Metal3", "text"): (30, 25),
+    ("NWell", "drawing"): (31, 0),
+    ("ThickGateOx", "drawing"): (44, 0),
+    ("prBoundary", "boundary"): (189, 4),
+}
+
+# Layers that carry a routed net; their pin and text purposes exist above.
+ROUTING_METALS = ("Metal1", "Metal2", "Metal3")
+
+
+def gds_number(name: str, purpose: str = "drawing") -> tuple[int, int]:
+    """(layer, datatype) of a named layer and purpose; unknown names fail."""
+    try:
+        return LAYERS[(name, purpose)]
+    except KeyError:
+        raise KeyError(f"layer {name}/{purpose} is not defined in sg13cells.tech.layers") from None

@@ -1,0 +1,102 @@
+"""Design-rule values of SG13G2 used by the templates, in um, named by their rule.
+
+Values are those of the kit's KLayout DRC deck (its rule-value table) and of
+"SG13G2 Layout Rules"; a test compares each with the deck's table. Rule names use '_' for '.'
+(M1.b -> M1_b). Templates work in integer nm: use nm(M1_b).
+"""
+
+GRID = 0.005          # manufacturing grid
+
+# NWell (SG13G2 Layout Rules, 5.1)
+NW_a = 0.62           # min NWell width
+NW_c = 0.31           # min NWell enclosure of P+Activ not inside ThickGateOx
+NW_d = 0.31           # min NWell space to external N+Activ not inside ThickGateOx
+NW_e = 0.24           # min NWell enclosure of NWell tie
+NW_f = 0.24           # min NWell space to substrate tie in P+Activ
+
+# Activ (5.5)
+Act_a = 0.15          # min Activ width
+Act_b = 0.21          # min Activ space or notch
+Act_c = 0.23          # min Activ drain/source extension
+Act_d = 0.122         # min Activ area (um2)
+
+# GatPoly (5.8)
+Gat_a = 0.13          # min GatPoly width (channel length)
+Gat_b = 0.18          # min GatPoly space or notch
+Gat_c = 0.18          # min GatPoly extension over Activ (end cap)
+Gat_d = 0.07          # min GatPoly space to Activ
+Gat_e = 0.09          # min GatPoly area (um2)
+
+# pSD (5.10)
+pSD_a = 0.31          # min pSD width
+pSD_b = 0.31          # min pSD space or notch
+pSD_c = 0.18          # min pSD enclosure of P+Activ in NWell
+pSD_c1 = 0.03         # min pSD enclosure of P+Activ in PWell
+pSD_d = 0.18          # min pSD space to unrelated N+Activ in PWell
+pSD_d1 = 0.03         # min pSD space to N+Activ in NWell
+pSD_i = 0.30          # min pSD enclosure of PFET gate not inside ThickGateOx
+pSD_j = 0.30          # min pSD space to NFET gate not inside ThickGateOx
+
+# Cont (5.14)
+Cnt_a = 0.16          # min and max Cont width
+Cnt_b = 0.18          # min Cont space
+Cnt_c = 0.07          # min Activ enclosure of Cont
+Cnt_d = 0.07          # min GatPoly enclosure of Cont
+Cnt_e = 0.14          # min Cont on GatPoly space to Activ
+Cnt_f = 0.11          # min Cont on Activ space to GatPoly
+Cnt_g1 = 0.09         # min pSD space to Cont on nSD-Activ
+Cnt_g2 = 0.09         # min pSD overlap of Cont on pSD-Activ
+
+# Metal1 (5.16)
+M1_a = 0.16           # min Metal1 width
+M1_b = 0.18           # min Metal1 space or notch
+M1_c = 0.0            # min Metal1 enclosure of Cont
+M1_c1 = 0.05          # min Metal1 endcap enclosure of Cont
+M1_d = 0.09           # min Metal1 area (um2)
+M1_e = 0.22           # min space if one line is wider than 0.3 um over a 1 um parallel run
+
+# Metal(n), n = 2..5 (5.17)
+Mn_a = 0.20           # min Metal(n) width
+Mn_b = 0.21           # min Metal(n) space or notch
+Mn_c = 0.005          # min Metal(n) enclosure of Via(n-1)
+Mn_c1 = 0.05          # min Metal(n) endcap enclosure of Via(n-1); not in the deck's table, stated in its M2.c1 message
+Mn_d = 0.144          # min Metal(n) area (um2)
+
+# Via1 (5.19), Via(n) (5.20)
+V1_a = 0.19           # min and max Via1 width
+V1_b = 0.22           # min Via1 space
+V1_c = 0.01           # min Metal1 enclosure of Via1
+V1_c1 = 0.05          # min Metal1 endcap enclosure of Via1
+Vn_a = 0.19           # min and max Via(n) width
+Vn_b = 0.22           # min Via(n) space
+Vn_c = 0.005          # min Metal(n) enclosure of Via(n)
+Vn_c1 = 0.05          # min Metal(n) endcap enclosure of Via(n)
+
+# Latch-up (7.2)
+LU_a = 20.0           # max space from P+Activ in NWell to an NWell tie
+LU_b = 20.0           # max space from N+Activ in PWell to a substrate tie
+
+# Device ranges of the kit's models (sg13_lv_nmos, sg13_lv_pmos), not layout rules
+MOS_L_MIN = 0.13
+MOS_L_MAX = 10.0
+MOS_W_MIN = 0.15      # per finger
+MOS_W_MAX = 10.0      # per finger
+
+
+def nm(value_um: float) -> int:
+    """A length in um as integer nm, which must lie on the 5 nm manufacturing grid."""
+    value_nm = round(value_um * 1000)
+    if abs(value_nm - value_um * 1000) > 1e-6 or value_nm % round(GRID * 1000):
+        raise ValueError(f"{value_um} um is not on the {GRID} um grid")
+    return value_nm
+
+
+# Rules whose value the deck's table lacks: the deck's own rule message states it instead.
+IN_DECK_MESSAGE = {"Mn_c1": "M2.c1"}
+
+
+def rule_names() -> list[str]:
+    """Names of the rule values above that the kit's rule table also holds."""
+    return [name for name, value in globals().items()
+            if name[:1].isalpha() and "_" in name and name[0] != "_" and not name.startswith("MOS_")
+            and isinstance(value, float) and name != "GRID"]
