@@ -15,7 +15,7 @@ MIRROR_X = np.array([[1, 0], [0, -1]])
 
 
 def _expected_regions(design) -> dict:
-    """Every drawn shape of a laygo2 Design, flattened by hand (numpy), by (layer, datatype)."""
+    """Every drawn shape of a laygo2 Design, flattened with numpy in this test, independent of klayout, by (layer, datatype)."""
     regions: dict = {}
 
     def add(layer_pair, corners):
