@@ -4,7 +4,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all venv gds png signoff test pytest clean
+RING_CELLS := nmos_ptap_ring pmos_ntap_ring
+
+.PHONY: all venv gds png ring-check signoff test pytest clean
 
 all: gds signoff
 
@@ -25,6 +27,10 @@ png: gds
 	mkdir -p build/png
 	for g in build/gds/*.gds; do c=$$(basename $$g .gds); klayout -zz -r scripts/png.py -rd gds=$$g -rd png=build/png/$$c.png || exit 1; done
 
+# The library's own guard-ring continuity check on every ringed showcase cell.
+ring-check: gds
+	$(PY) -m sg13cells.checks.ring $(RING_CELLS:%=build/gds/%.gds)
+
 # signoff run for each configuration; its verdict is the last line of each run.
 signoff: gds
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
@@ -33,7 +39,7 @@ signoff: gds
 pytest: $(PY)
 	$(PY) -m pytest -q
 
-test: pytest signoff
+test: pytest ring-check signoff
 
 clean:
 	rm -rf build

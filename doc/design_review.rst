@@ -3,7 +3,7 @@ Design review: cases from the second review of the plan
 
 Cases found by reading the plan and the specification (no simulation in that review). Each holds for
 the plan as it stands; none of the parts it names is built yet, so each is a rule in the block's
-description (``docs/uwb_pg.md``) and a row on ``signoff/pending``. No simulation was run for them here.
+description (``doc/uwb_pg.md``) and a row on ``signoff/pending``. No simulation was run for them here.
 
 1. pulse_short measures mismatch samples before X settles
    X floats behind C_o and moves by the push/pull charge difference each pulse (about 48 mV a pulse

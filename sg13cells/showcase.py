@@ -1,26 +1,29 @@
-"""The showcase cells that signoff judges (signoff/primitives.toml), by name.
+"""Showcase cells of the library"""
 
-Sizes (W per finger / L, um):
-- inv_min: minimum inverter, nmos 0.15/0.13, pmos 0.15/0.13 (narrow fingers: dog-bone S/D pads).
-- inv_2l:  inverter at 2 x minimum L, nmos 0.30/0.26, pmos 0.60/0.26 (the delay-stage length).
-- nand2_x1: NAND2, each nmos 0.60/0.13, each pmos 0.60/0.13.
-- nor2_x1:  NOR2, each nmos 0.30/0.13, each pmos 1.20/0.13.
-Range cells, so that drc and lvs see the template at the ends of the models' range and off the 10 nm steps:
-- inv_w10_l10: nmos and pmos 10/10, one finger each (largest finger).
-- inv_nf4: four fingers, nmos 0.50/0.13, pmos 1.00/0.13 (shared S/D columns).
-- inv_w155_l135: nmos and pmos 0.155/0.135 (dog bone, a width and length on odd 5 nm steps).
-"""
-
-from .primitives import inverter, nand2, nor2
+from .primitives import delay_chain, inverter, mos, nand2, nor2, ntap_ring, ptap_ring
 
 SHOWCASE = {
+    # minimum inverter: narrow fingers with dog-bone S/D pads
     "inv_min": lambda: inverter.make(wn=0.15, wp=0.15, l=0.13, name="inv_min"),
+    # the delay-stage length, 2 x minimum L
     "inv_2l": lambda: inverter.make(wn=0.3, wp=0.6, l=0.26, name="inv_2l"),
     "nand2_x1": lambda: nand2.make(wn=0.6, wp=0.6, l=0.13, name="nand2_x1"),
     "nor2_x1": lambda: nor2.make(wn=0.3, wp=1.2, l=0.13, name="nor2_x1"),
+
+    # range cells: the template at the ends of the models' W and L, with four fingers, off the 10 nm steps
     "inv_w10_l10": lambda: inverter.make(wn=10.0, wp=10.0, l=10.0, name="inv_w10_l10"),
     "inv_nf4": lambda: inverter.make(wn=0.5, wp=1.0, l=0.13, nf=4, name="inv_nf4"),
     "inv_w155_l135": lambda: inverter.make(wn=0.155, wp=0.155, l=0.135, name="inv_w155_l135"),
+
+    # guard rings, each around the device it guards
+    "nmos_ptap_ring": lambda: ptap_ring.surround(mos.make("nmos", w=1.0, l=0.13, nf=2, bulk="VSS"), "VSS",
+                                                 name="nmos_ptap_ring"),
+    "pmos_ntap_ring": lambda: ntap_ring.surround(mos.make("pmos", w=1.0, l=0.13, nf=2, bulk="VDD"), "VDD",
+                                                 name="pmos_ntap_ring"),
+
+    # delay chains of inv_2l stages: the bench's six inverting stages, and three non-inverting ones
+    "chain6_inv2l": lambda: delay_chain.make(6, wn=0.3, wp=0.6, l=0.26, name="chain6_inv2l"),
+    "chain3_buf2l": lambda: delay_chain.make(3, wn=0.3, wp=0.6, l=0.26, inverting=False, name="chain3_buf2l"),
 }
 
 
