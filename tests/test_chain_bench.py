@@ -42,6 +42,20 @@ def bench_delays(netlists, tmp_path_factory):
     return {"tplh": delays[(0, STAGE)].delay, "tphl": delays[(1, STAGE)].delay}
 
 
+def test_bench_sees_one_weak_stage(netlists, tmp_path):
+    weak = tmp_path / "chain6_inv2l.spice"
+    text = netlists[0].read_text()
+    assert "XU3_MN0 T3 T2 VSS VSS sg13_lv_nmos w=0.3u" in text
+    weak.write_text(text.replace("XU3_MN0 T3 T2 VSS VSS sg13_lv_nmos w=0.3u", "XU3_MN0 T3 T2 VSS VSS sg13_lv_nmos w=0.27u"))
+
+    print("chain bench, stage 3 nmos 10 % narrower, schematic, tt ...")
+    deck = sim.assemble((ROOT / "benches" / "chain.sp").read_text(), sim.header(), [weak, netlists[1]])
+    sim.run_ngspice(deck, tmp_path / "run")
+    figures = chain.measure(tmp_path / "run" / "chain.raw", VDD, stages=6)
+    print(figures)
+    assert figures["stage_mismatch_pct"] > 2 and figures["worst_stage"] == STAGE
+
+
 def _crossing(time, values, rising: bool, after: float) -> float:
     above = values > VDD / 2
     change = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > after))

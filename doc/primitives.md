@@ -1,0 +1,139 @@
+# Guard rings and the matched delay chain
+
+## Guard rings
+
+A guard ring is a closed band of taps drawn around a cell you give it. `ptap_ring` ties the substrate
+and `ntap_ring` ties an n-well. You normally call `surround`, which puts the ring around every shape of
+the cell and adds the ring's net to the cell's ports:
+
+```python
+from sg13cells.primitives import mos, ntap_ring, ptap_ring
+
+nmos = ptap_ring.surround(mos.make("nmos", w=1.0, l=0.13, nf=2, bulk="VSS"), "VSS", name="nmos_ptap_ring")
+pmos = ntap_ring.surround(mos.make("pmos", w=1.0, l=0.13, nf=2, bulk="VDD"), "VDD", name="pmos_ntap_ring")
+```
+
+Give the devices inside the ring's net as their bulk. `ptap_ring.make(box)` and `ntap_ring.make(box)`
+draw a ring alone around a box in nm. A ring alone has no device, so it can't pass signoff's LVS,
+which reads taps as wires. Sign a ring off around the device it guards.
+
+| ring | layers | default net | inside the ring |
+|---|---|---|---|
+| `ptap_ring` | Activ, Cont, Metal1, pSD over the band | VSS | nmos devices on the substrate |
+| `ntap_ring` | Activ, Cont, Metal1, NWell over the band and the whole inside | VDD | pmos devices in the ring's own well |
+
+The band is 0.30 um wide on Activ and Metal1, with contacts at a 0.51 um pitch. Every shape of the
+guarded cell stays at least 0.22 um inside the band's Activ. That is the largest of pSD.d + pSD.c1,
+Act.b and M1.e. The ring's x edges lie on the 0.51 um placement pitch and its y edges on the 5 nm
+grid. A ring is at least 1.53 um on each side, and a smaller box gets a ring of that size. The ring's
+net is labelled on the bottom band's Metal1.
+
+Each ring is its own GDS subcell, named `ptap_ring_WxH` or `ntap_ring_WxH` (nm). The ring check finds
+rings by these names.
+
+### Ring check
+
+`make ring-check` runs `python -m sg13cells.checks.ring` on every ringed showcase cell. For each ring
+subcell in the hierarchy, the merged Activ and the merged Metal1 must each form exactly one polygon
+with exactly one hole. Every device (GatPoly over Activ, outside ring cells) must lie in the hole of a
+ring, and every ring must hold a device. The command exits non-zero on any problem:
+
+| message | cause |
+|---|---|
+| `ring open: CELL/RING at (x,y): LAYER forms N polygons with M holes` | a gap or a missing side in the ring's Activ or Metal1 |
+| `device outside ring: BOX in CELL` | a device in no ring's hole |
+| `ring guards no device: CELL/RING` | a closed ring with nothing in it |
+| `no ring found in CELL` | no ring subcell in the GDS |
+| `GDS not found: PATH`, `GDS unreadable: PATH: reason` | a missing, garbled or multi-top file |
+
+The check only judges continuity and placement. Contacts, implants and wells are judged by signoff's
+DRC. The planted fault `ring_gap` (`tests/faults/ring_gap.patch`) leaves the right side out of every
+ring. signoff applies it to a copy, runs `make gds` and `make ring-check`, and expects `ring open`.
+
+## Delay chain
+
+`delay_chain.make(stages, wn, wp, l, nf, inverting)` places N matched stages between two dummy
+stages. A stage is one inverter, or two in series when `inverting=False`. Every inverter is the same
+cell, placed at the same orientation, so each stage has the same neighbours on both sides.
+
+| port | use |
+|---|---|
+| IN | input of the front dummy, labelled on Metal2 at the chain's left edge |
+| T0 | output of the front dummy, input of stage 1 |
+| T1 .. TN | output of stage k, input of stage k + 1; TN drives the tail dummy |
+| VDD, VSS | the n-well and substrate tie rails, continuous along the chain |
+
+Every output reaches the next input on the same Metal2 wire, which ends in a Via1 on the next gate's
+contact. The front dummy has that wire too, starting 0.355 um left of the rails (at the inv_2l size),
+so its input load matches the others. Leave the tail dummy's output open.
+
+Each stage's delay is set by its W, L and the next stage's gate. Load a tap in a block with what
+loads every other tap, or the matching is lost.
+
+### Bench `chain`
+
+`benches/chain.sp` drives the showcase chain `chain6_inv2l` (6 inverting stages, nmos 0.30/0.26 um,
+pmos 0.60/0.26 um) through a copy of `inv_2l`, so that IN carries a stage's own edges. It records one
+rising and one falling IN edge with a 0.25 ps maximum step and writes `chain.raw`. Then
+`python -m sg13cells.measure.chain --stages 6` reads the raw file:
+
+| figure | meaning |
+|---|---|
+| `stage_mismatch_pct` | largest \|t_i - mean\| / mean over a group, in %, where a group is the stages whose outputs switch the same way after one IN edge |
+| `tpd_rise_ps`, `tpd_fall_ps` | mean delay of the stages whose output rises, or falls |
+| `worst_stage` | the stage with the largest deviation |
+
+Delays are taken between VDD/2 crossings, interpolated between time points. The script fails, and
+prints no figure, on a missing or unreadable raw file, a missing trace, a gap in the taps, a stage
+count other than `--stages`, a tap that does not switch after an edge, or a group of one stage.
+
+### Results
+
+From `signoff run signoff/primitives.toml` by `.ci/run` on a clean clone of commit 9bb459c,
+2026-12-22, signoff 1.6c, on the chain extracted with wire resistance (`parasitics = "rc"`):
+
+| corner | stage_mismatch_pct | tpd_rise_ps | tpd_fall_ps |
+|---|---|---|---|
+| tt | 0.418 | 72.66 | 58.75 |
+| ss_wcs_hot | 0.420 | 94.80 | 81.52 |
+| ss_bcs_hot | 0.420 | 94.80 | 81.52 |
+| ff_bcs_cold | 0.412 | 56.42 | 44.21 |
+| ff_bcs_hot | 0.429 | 72.77 | 57.27 |
+| sf | 0.399 | 69.19 | 63.52 |
+| fs | 0.433 | 76.07 | 54.43 |
+
+The row `stage_delay_match` (at most 2 %) is met at every corner. Stage 1 is the worst stage at every
+corner, about 1 % faster than its group on its rising output. Its input T0 comes from the front dummy,
+which is driven from the bench's `inv_2l` through a wire that differs from a tap's.
+
+More runs on the same commit, with `signoff sim signoff/primitives.toml chain`:
+
+| run | result |
+|---|---|
+| `--at vdd=1.08,1.32`, all corners | stage_mismatch_pct 0.38 .. 0.45 % |
+| `--schematic`, all corners | stage_mismatch_pct 0.40 .. 0.57 %, worst stage 6; tt tpd_rise 66.20 ps, tpd_fall 53.43 ps |
+| `--corner tt --samples 20` (random mismatch) | stage_mismatch_pct 1.65 .. 6.16 %, sigma 1.45 % |
+
+The locked row judges the systematic part only. With random device mismatch, stages this small
+(0.3 and 0.6 um wide) differ by more than 2 % in most samples. Widen the stage where random matching
+counts, since the delay spread falls roughly as one over the square root of the gate area.
+
+The schematic netlist carries no source and drain areas, so its stage delay reads about 9 % under the
+extracted one at tt.
+
+### Cross-checks
+
+`tests/test_chain_bench.py` runs the bench on the schematic netlist at tt and compares stage 3 with a
+second simulation, `tests/cases/stage_fo1.sp` run through spicelib, where one `inv_2l` sits between
+two copies on each side. In a pytest run on the clean clone of commit 9bb459c (2026-12-22) they gave
+66.30 against 66.11 ps rising and 53.50 against 53.49 ps falling. The test allows 2 %, under half the stage's 24 % rise/fall skew, so a swapped edge
+fails as well as a factor of 2.
+
+The same test compares the fanout-of-one delay with the fanout-of-four one (`tests/cases/stage_fo4.sp`).
+Logical effort gives FO1 / FO4 = (p + 1) / (p + 4), which is 0.30 .. 0.40 for a parasitic delay p of
+0.3 .. 1. That run gave 66.11 / 208.32 ps = 0.317 rising and 53.49 / 161.43 ps = 0.331 falling, inside
+that range with its 15 % margin.
+
+`test_bench_sees_one_weak_stage` narrows the nmos of stage 3 by 10 % in the schematic netlist. In its
+first run (2026-12-22, in the commit that added it) the bench gave stage_mismatch_pct 2.67 % with stage 3 as the worst, so a single device of that size
+off by 10 % is just past the row's limit.
