@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
 
-RING_CELLS := nmos_ptap_ring pmos_ntap_ring
+RING_CELLS := nmos_ptap_ring pmos_ntap_ring inv_2l_ptap_ring
 
 .PHONY: all venv gds png ring-check signoff test pytest clean
 

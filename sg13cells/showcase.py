@@ -20,6 +20,8 @@ SHOWCASE = {
                                                  name="nmos_ptap_ring"),
     "pmos_ntap_ring": lambda: ntap_ring.surround(mos.make("pmos", w=1.0, l=0.13, nf=2, bulk="VDD"), "VDD",
                                                  name="pmos_ntap_ring"),
+    "inv_2l_ptap_ring": lambda: ptap_ring.surround(inverter.make(wn=0.3, wp=0.6, l=0.26), "VSS",
+                                                   name="inv_2l_ptap_ring"),
 
     # delay chains of inv_2l stages: the bench's six inverting stages, and three non-inverting ones
     "chain6_inv2l": lambda: delay_chain.make(6, wn=0.3, wp=0.6, l=0.26, name="chain6_inv2l"),

@@ -6,7 +6,7 @@ import pytest
 from sg13cells import showcase
 from sg13cells.checks.ring import check_gds
 from sg13cells.export import gds
-from sg13cells.primitives import mos, ntap_ring, ptap_ring, rings
+from sg13cells.primitives import inverter, mos, ntap_ring, ptap_ring, rings
 from sg13cells.tech.layers import gds_number
 from sg13cells.tech.templates import BASE_PITCH
 
@@ -21,11 +21,11 @@ def _region(layout, layer):
 @pytest.mark.parametrize("inner", INNER_BOXES)
 def test_ring_lands_on_the_grids_and_keeps_its_clearance(kind, inner):
     print(f"{kind} ring around {inner}")
-    x0, y0, x1, y1 = rings.frame(inner)
+    x0, y0, x1, y1 = rings.frame(kind, inner)
     assert x0 % BASE_PITCH == 0 and x1 % BASE_PITCH == 0
     assert y0 % 5 == 0 and y1 % 5 == 0
     (ix0, iy0), (ix1, iy1) = inner
-    reach = rings.CLEARANCE + rings.BAND
+    reach = rings.CLEARANCE[kind] + rings.BAND
     assert ix0 - x0 >= reach and x1 - ix1 >= reach and iy0 - y0 >= reach and y1 - iy1 >= reach
     assert x1 - x0 >= 3 * BASE_PITCH and y1 - y0 >= 3 * BASE_PITCH
     if iy1 - iy0 + 2 * reach >= 3 * BASE_PITCH:
@@ -51,7 +51,7 @@ def test_ptap_ring_has_psd_over_its_activ_only():
     assert _region(layout, "NWell").is_empty()
 
 
-@pytest.mark.parametrize("name", ["nmos_ptap_ring", "pmos_ntap_ring"])
+@pytest.mark.parametrize("name", ["nmos_ptap_ring", "pmos_ntap_ring", "inv_2l_ptap_ring"])
 def test_showcase_rings_are_closed_around_their_device(name, tmp_path):
     path = showcase.make(name).write_gds(tmp_path / f"{name}.gds")
     assert check_gds(path) == []
@@ -68,12 +68,17 @@ def test_ring_net_becomes_the_bulk_port():
     assert cell.device_lines[0].split()[4] == "VSUB"
 
 
+def test_ring_on_a_rail_net_keeps_the_ports():
+    cell = ptap_ring.surround(inverter.make(), "VSS")
+    assert cell.ports == ["A", "Y", "VDD", "VSS"]
+
+
 @pytest.mark.parametrize("call, word", [
     (lambda: rings.ring_shapes("xtap", 3 * BASE_PITCH, 3 * BASE_PITCH), "kind"),
     (lambda: rings.ring_shapes("ptap", 3 * BASE_PITCH + 5, 3 * BASE_PITCH), "width"),
     (lambda: rings.ring_shapes("ptap", 3 * BASE_PITCH, 3 * BASE_PITCH + 2), "height"),
-    (lambda: rings.frame(((100, 0), (100, 500))), "empty"),
-    (lambda: ptap_ring.surround(mos.make("nmos"), net="D"), "port"),
+    (lambda: rings.frame("ptap", ((100, 0), (100, 500))), "empty"),
+    (lambda: rings.frame("xtap", ((0, 0), (100, 500))), "kind"),
 ])
 def test_bad_ring_parameters_fail(call, word):
     with pytest.raises(ValueError, match=word):

@@ -15,9 +15,13 @@ from .cell import Cell
 KINDS = ("ptap", "ntap")
 BAND = TIE_HEIGHT
 
-# Keep every guarded shape this far inside the ring's Activ: N+ Activ keeps pSD.d from the ring's
-# pSD (which overlaps the ring by pSD.c1), and the ring's 0.3 um Metal1 keeps the wide-line space.
-CLEARANCE = max(nm(r.pSD_d) + nm(r.pSD_c1), nm(r.Act_b), nm(r.M1_e))
+# Keep every guarded shape this far inside the ring's Activ. Around a substrate ring the guarded
+# cell's own pSD keeps pSD.b from the ring's pSD (which overlaps the ring by pSD.c1), its N+ Activ
+# pSD.d and its NWell NW.f; the ring's 0.3 um Metal1 keeps the wide-line space M1.e.
+CLEARANCE = {
+    "ptap": max(nm(r.pSD_b) + nm(r.pSD_c1), nm(r.pSD_d) + nm(r.pSD_c1), nm(r.NW_f), nm(r.Act_b), nm(r.M1_e)),
+    "ntap": max(nm(r.Act_b), nm(r.M1_e)),
+}
 
 
 def _rect(x0, y0, x1, y1, layer, purpose="drawing"):
@@ -95,12 +99,14 @@ def ring_instance(kind: str, width: int, height: int, x: int, y: int, name: str)
                            params={"kind": kind, "width": width, "height": height})
 
 
-def frame(inner_box) -> tuple[int, int, int, int]:
+def frame(kind: str, inner_box) -> tuple[int, int, int, int]:
     """Ring outer box around an inner box (nm): x on the placement pitch, y on the 5 nm grid."""
+    if kind not in KINDS:
+        raise ValueError(f"kind must be one of {KINDS}, not {kind!r}")
     (x0, y0), (x1, y1) = inner_box
     if x1 <= x0 or y1 <= y0:
         raise ValueError(f"inner box {inner_box} is empty")
-    reach = CLEARANCE + BAND
+    reach = CLEARANCE[kind] + BAND
     step = nm(r.GRID)
     rx0 = floor((x0 - reach) / BASE_PITCH) * BASE_PITCH
     rx1 = ceil((x1 + reach) / BASE_PITCH) * BASE_PITCH
@@ -120,11 +126,11 @@ def frame(inner_box) -> tuple[int, int, int, int]:
 
 def add_ring(design, kind: str, inner_box, net: str):
     """Place a closed ring around inner_box in a laygo2 Design, with its net labelled on Metal1."""
-    x0, y0, x1, y1 = frame(inner_box)
+    x0, y0, x1, y1 = frame(kind, inner_box)
     width, height = x1 - x0, y1 - y0
     design.append(ring_instance(kind, width, height, x0, y0, name=f"RING_{net}"))
     design.append(Pin(xy=np.array([[x0, y0], [x1, y0 + BAND]]), layer=["Metal1", "pin"], netname=net,
-                      name=f"pin_{net}"))
+                      name=f"pin_{net}_ring"))
     return x0, y0, x1, y1
 
 
@@ -138,11 +144,11 @@ def drawn_box(design) -> tuple[tuple[int, int], tuple[int, int]]:
 
 
 def surround(cell: Cell, kind: str, net: str, name: str | None = None) -> Cell:
-    """The cell inside a ring of the given kind; the ring's net joins the ports (the devices' bulk)."""
-    if net in cell.ports:
-        raise ValueError(f"net {net!r} is a port of {cell.name} already; a ring needs its own net")
+    """The cell inside a ring of the given kind, drawn into the cell's own Design. The ring's net is the
+    devices' bulk: a new port, or a port the cell has already (such as its tie rail)."""
     add_ring(cell.design, kind, drawn_box(cell.design), net)
     if name:
         cell.design.name = name
-    return Cell(name=name or cell.name, design=cell.design, ports=cell.ports + [net],
+    ports = cell.ports if net in cell.ports else cell.ports + [net]
+    return Cell(name=name or cell.name, design=cell.design, ports=ports,
                 device_lines=cell.device_lines, params=dict(cell.params, ring=kind))

@@ -32,13 +32,14 @@ item is on `signoff/pending`; it is not a sign-off.
 ## Measured times (this machine, 2026-12-22; `nproc` gives 8)
 
 - `make venv` from nothing: 29.8 s wall (timed on commit 25b64cf).
-- `make gds` (11 cells, venv present): 1.0 s wall (budget 60 s).
-- pytest (264 tests): 26 s wall (budget 5 min).
-- `signoff run signoff/primitives.toml`: 29.0 s wall, 70.5 s user (budget 10 min), of which the
-  `ring_gap` fault 18 s and the `chain` bench at 7 corners 10 s; run ended 2026-12-22T16:40Z, signoff
-  1.6c, verdict SIGNOFF OPEN (drc 11/11, lvs 22/22, pex 11/11, rebuilt 11/11, faults 1/1, lock PASS;
+- `make gds` (12 cells, venv present): 1.2 s wall (budget 60 s).
+- pytest (268 tests): 24 s wall (budget 5 min).
+- `signoff run signoff/primitives.toml`: 25.5 s wall, 69.9 s user (budget 10 min), of which the
+  `ring_gap` fault 13 s and the `chain` bench at 7 corners 12 s; run ended 2026-12-22T16:43Z, signoff
+  1.6c, verdict SIGNOFF OPEN (drc 12/12, lvs 24/24, pex 12/12, rebuilt 12/12, faults 1/1, lock PASS;
   spec: `stage_delay_match` met, 4 rows with no bench yet).
-- `.ci/run` on a clean clone of commit 9bb459c with an empty HOME, venv included: 1 min 26 s wall.
+- `.ci/run` on a clean clone of commit dfb91c7 (11 cells) with an empty HOME, venv included: 1 min 27 s
+  wall.
 
 ## Layout
 

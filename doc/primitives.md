@@ -13,7 +13,8 @@ nmos = ptap_ring.surround(mos.make("nmos", w=1.0, l=0.13, nf=2, bulk="VSS"), "VS
 pmos = ntap_ring.surround(mos.make("pmos", w=1.0, l=0.13, nf=2, bulk="VDD"), "VDD", name="pmos_ntap_ring")
 ```
 
-Give the devices inside the ring's net as their bulk. `ptap_ring.make(box)` and `ntap_ring.make(box)`
+Give the devices inside the ring's net as their bulk. The ring's net may also be a port the cell has
+already, such as an inverter's VSS rail (`inv_2l_ptap_ring`), since both tie the same substrate. `ptap_ring.make(box)` and `ntap_ring.make(box)`
 draw a ring alone around a box in nm. A ring alone has no device, so it can't pass signoff's LVS,
 which reads taps as wires. Sign a ring off around the device it guards.
 
@@ -23,8 +24,8 @@ which reads taps as wires. Sign a ring off around the device it guards.
 | `ntap_ring` | Activ, Cont, Metal1, NWell over the band and the whole inside | VDD | pmos devices in the ring's own well |
 
 The band is 0.30 um wide on Activ and Metal1, with contacts at a 0.51 um pitch. Every shape of the
-guarded cell stays at least 0.22 um inside the band's Activ. That is the largest of pSD.d + pSD.c1,
-Act.b and M1.e. The ring's x edges lie on the 0.51 um placement pitch and its y edges on the 5 nm
+guarded cell stays inside the band's Activ by at least 0.34 um in a substrate ring (pSD.b + pSD.c1,
+which also covers pSD.d + pSD.c1 and NW.f) and 0.22 um in an n-well ring (M1.e). The ring's x edges lie on the 0.51 um placement pitch and its y edges on the 5 nm
 grid. A ring is at least 1.53 um on each side, and a smaller box gets a ring of that size. The ring's
 net is labelled on the bottom band's Metal1.
 
