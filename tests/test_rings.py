@@ -1,5 +1,8 @@
 """Guard rings: on the grids, clear of what they guard, closed around the showcase devices"""
 
+import re
+from pathlib import Path
+
 import klayout.db as kdb
 import pytest
 
@@ -71,6 +74,20 @@ def test_ring_net_becomes_the_bulk_port():
 def test_ring_on_a_rail_net_keeps_the_ports():
     cell = ptap_ring.surround(inverter.make(), "VSS")
     assert cell.ports == ["A", "Y", "VDD", "VSS"]
+
+
+def test_ntap_ring_refuses_an_nmos():
+    with pytest.raises(ValueError, match="outside NWell"):
+        ntap_ring.surround(mos.make("nmos"), "VDD")
+    with pytest.raises(ValueError, match="outside NWell"):
+        ntap_ring.surround(inverter.make(), "VDD")
+
+
+def test_make_ring_check_covers_every_ringed_showcase_cell():
+    makefile = (Path(__file__).resolve().parents[1] / "Makefile").read_text()
+    listed = re.search(r"^RING_CELLS := (.*)$", makefile, re.M).group(1).split()
+    ringed = [name for name in showcase.SHOWCASE if "ring" in showcase.make(name).params]
+    assert sorted(listed) == sorted(ringed)
 
 
 @pytest.mark.parametrize("call, word", [

@@ -2,11 +2,13 @@
 
 from math import ceil, floor
 
+import klayout.db as kdb
 import numpy as np
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 
 from ..export import gds
 from ..tech import rules as r
+from ..tech.layers import gds_number
 from ..tech.rules import nm
 from ..tech.templates import BASE_PITCH, LIBNAME, TIE_HEIGHT
 from .cell import Cell
@@ -143,9 +145,22 @@ def drawn_box(design) -> tuple[tuple[int, int], tuple[int, int]]:
     return (box.left, box.bottom), (box.right, box.top)
 
 
+def _refuse_substrate_devices(cell: Cell) -> None:
+    # an n-well ring fills its inside with NWell, which would turn any nmos or substrate tie into a short
+    layout = gds.design_to_layout(cell.design, "check")
+    top = layout.top_cell()
+    activ, nwell = (kdb.Region(top.begin_shapes_rec(layout.layer(*gds_number(name)))) for name in ("Activ", "NWell"))
+    outside = activ - nwell
+    if not outside.is_empty():
+        raise ValueError(f"cell {cell.name} has Activ outside NWell at {outside.bbox()}: an n-well ring can guard "
+                         f"only pmos devices in their well")
+
+
 def surround(cell: Cell, kind: str, net: str, name: str | None = None) -> Cell:
     """The cell inside a ring of the given kind, drawn into the cell's own Design. The ring's net is the
     devices' bulk: a new port, or a port the cell has already (such as its tie rail)."""
+    if kind == "ntap":
+        _refuse_substrate_devices(cell)
     add_ring(cell.design, kind, drawn_box(cell.design), net)
     if name:
         cell.design.name = name
