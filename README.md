@@ -33,7 +33,7 @@ item is on `signoff/pending`; it is not a sign-off.
 
 - `make venv` from nothing: 29.8 s wall (timed on commit 25b64cf).
 - `make gds` (12 cells, venv present): 1.2 s wall (budget 60 s).
-- pytest (268 tests): 24 s wall (budget 5 min).
+- pytest (270 tests): 24 s wall (budget 5 min).
 - `signoff run signoff/primitives.toml`: 25.5 s wall, 69.9 s user (budget 10 min), of which the
   `ring_gap` fault 13 s and the `chain` bench at 7 corners 12 s; run ended 2026-12-22T16:43Z, signoff
   1.6c, verdict SIGNOFF OPEN (drc 12/12, lvs 24/24, pex 12/12, rebuilt 12/12, faults 1/1, lock PASS;
