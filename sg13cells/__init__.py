@@ -1,3 +1,3 @@
-"""sg13cells: matched layout primitives for IHP SG13G2, drawn on our own laygo2 templates and grids."""
+"""SG13G2 layout primitives"""
 
 __version__ = "0.1.0"

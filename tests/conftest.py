@@ -1,11 +1,11 @@
-"""Shared fixtures: the kit must be installed; no test skips when it is not."""
+"""Shared fixtures"""
 
 import os
 from pathlib import Path
 
 import pytest
 
-FIXTURES = Path(__file__).parent / "fixtures"
+NETLISTS = Path(__file__).parent / "cases" / "netlists"
 
 
 @pytest.fixture(scope="session")
@@ -14,6 +14,7 @@ def kit_root() -> Path:
     return root()
 
 
+# fail rather than skip without the kit
 @pytest.fixture(scope="session", autouse=True)
 def _pdk_root_is_set():
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT must point at the installed kits"

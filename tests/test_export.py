@@ -1,4 +1,4 @@
-"""GDS round trip through klayout, and the netlist writer against committed fixtures."""
+"""GDS round trip and committed netlists"""
 
 import klayout.db as kdb
 import numpy as np
@@ -9,7 +9,7 @@ from sg13cells import showcase
 from sg13cells.export import gds, spice
 from sg13cells.tech.layers import gds_number
 
-from .conftest import FIXTURES
+from .conftest import NETLISTS
 
 MIRROR_X = np.array([[1, 0], [0, -1]])
 
@@ -81,7 +81,7 @@ def test_unsupported_transform_fails(tmp_path):
 
 @pytest.mark.parametrize("name", list(showcase.SHOWCASE))
 def test_netlist_matches_its_fixture(name):
-    assert showcase.make(name).netlist() == (FIXTURES / f"{name}.spice").read_text()
+    assert showcase.make(name).netlist() == (NETLISTS / f"{name}.spice").read_text()
 
 
 def test_netlist_of_nand2_names_the_series_stack():

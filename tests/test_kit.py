@@ -1,4 +1,4 @@
-"""Kit loading: the one kit works; a kit name this library does not draw for fails clearly."""
+"""Kit loading tests"""
 
 import pytest
 
@@ -6,6 +6,7 @@ from sg13cells.tech import kit
 
 
 def test_the_kit_is_found(kit_root):
+    print(f"kit at {kit_root}")
     assert (kit_root / kit.LAYER_MAP).is_file()
 
 

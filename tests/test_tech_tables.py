@@ -1,4 +1,4 @@
-"""Layer numbers against the kit's sg13g2.map and sg13g2.lyp; rule values against the kit's DRC deck."""
+"""Layer and rule tables against the kit"""
 
 import json
 import re
@@ -38,12 +38,14 @@ def test_metal_layers_match_the_kit_map(kit_root):
         elif purpose == "text":
             assert any(e[0] == "NAME" and e[1] == [f"{name}/PIN"] and (e[2], e[3]) == number for e in entries), name
             checked += 1
+    print(f"{checked} layers match the map")
     assert checked >= 9
 
 
 def test_every_layer_matches_the_kit_layer_properties(kit_root):
     sources = _lyp_sources(kit_root)
     assert len(sources) > 100, "the kit's layer properties file parsed to too few layers"
+    print(f"{len(layers.LAYERS)} layers against {len(sources)} in the kit")
     for (name, purpose), number in layers.LAYERS.items():
         assert sources.get(f"{name}.{purpose}") == number, f"{name}.{purpose}: ours {number}, kit {sources.get(f'{name}.{purpose}')}"
 
@@ -62,6 +64,7 @@ def test_rule_values_match_the_drc_deck(kit_root):
     deck = (kit_root / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc").read_text()
     names = rules.rule_names()
     assert len(names) > 40
+    print(f"{len(names)} rule values against the deck")
     for name in names:
         ours = getattr(rules, name)
         if name in rules.IN_DECK_MESSAGE:

@@ -1,5 +1,4 @@
-"""Templates and grids: coordinates on the 5 nm grid, gate pitch on the placement grid, S/D columns on
-Metal1 tracks, over the kit models' L and W range; bad parameters raise ValueError naming the parameter."""
+"""Template and grid tests"""
 
 import numpy as np
 import pytest
@@ -10,6 +9,7 @@ from sg13cells.tech import rules as r
 from sg13cells.tech.templates import (BASE_PITCH, mos_geometry, mos_pins, mos_shapes, mos_template, tie_shapes,
                                       via_shapes)
 
+# sweep range ends, odd grid steps and the dog-bone edge
 LENGTHS_UM = [0.13, 0.135, 0.26, 0.5, 1.0, 3.335, 10.0]
 WIDTHS_UM = [0.15, 0.155, 0.295, 0.3, 0.305, 1.0, 10.0]
 
@@ -22,6 +22,7 @@ def _coordinates(shapes) -> np.ndarray:
 @pytest.mark.parametrize("l_um", LENGTHS_UM)
 @pytest.mark.parametrize("w_um", WIDTHS_UM)
 def test_every_size_lands_on_the_grids(kind, l_um, w_um):
+    print(f"{kind} w={w_um} l={l_um}")
     g = mos_geometry(kind, 3, w_um, l_um)
     assert g.pitch % BASE_PITCH == 0
     assert g.width % BASE_PITCH == 0
@@ -37,6 +38,7 @@ def test_every_size_lands_on_the_grids(kind, l_um, w_um):
 
 @pytest.mark.parametrize("l_um", [0.13, 0.26])
 def test_minimum_and_double_length_templates_place_on_the_placement_grid(l_um):
+    print(f"nmos l={l_um}")
     grid = grids.placement_grid()
     inst = mos_template("nmos").generate(name="M", params={"nf": 2, "w": 0.3, "l": l_um})
     assert grids.on_placement_grid(inst.xy)
@@ -59,6 +61,7 @@ def test_ties_and_vias_are_on_the_manufacturing_grid():
 @pytest.mark.parametrize("layer", ["Metal1", "Metal2", "Metal3"])
 def test_each_routing_pitch_holds_a_wire_and_the_minimum_space(layer):
     g = grids.ROUTING[layer]
+    print(f"{layer} pitch={g['pitch']} width={g['width']}")
     assert g["width"] >= g["min_width"]
     assert g["pitch"] - g["width"] >= g["min_space"]
     assert grids.nearest_track(layer, grids.track_position(layer, 4)) == 4
@@ -69,7 +72,7 @@ def test_off_track_position_fails():
         grids.nearest_track("Metal1", BASE_PITCH // 2 + 5)
 
 
-# Each case: the parameters, and the parameter name the error must give.
+# pair bad parameters with the name the error must give
 BAD_PARAMETERS = [
     (dict(nf=0, w=0.3, l=0.13), "nf"),
     (dict(nf=1.5, w=0.3, l=0.13), "nf"),
@@ -86,6 +89,7 @@ BAD_PARAMETERS = [
 
 @pytest.mark.parametrize("params, name", BAD_PARAMETERS)
 def test_bad_parameters_raise_naming_the_parameter(params, name):
+    print(f"{params} -> {name}")
     with pytest.raises(ValueError, match=rf"^{name} ="):
         mos_geometry("nmos", **params)
 
@@ -103,5 +107,6 @@ def test_bad_pitch_fails():
 @pytest.mark.parametrize("params, name", [(dict(nf=0), "nf"), (dict(l=0.12), "l"), (dict(wn=0.152), "w"),
                                           (dict(wp=10.01), "w")])
 def test_cell_generators_pass_the_error_on(params, name):
+    print(f"inverter {params} -> {name}")
     with pytest.raises(ValueError, match=rf"^{name} ="):
         inverter.make(**params)

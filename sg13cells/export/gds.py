@@ -1,11 +1,4 @@
-"""Write laygo2 Designs to GDS through klayout.db, keeping hierarchy and transforms.
-
-laygo2's own GDS writer needs gdspy and drops instance transforms, so this writer walks the
-Design itself: each VirtualInstance becomes a subcell (one per distinct cell name) placed with
-its transform; Rects are drawn in the top cell; each Pin becomes a pin shape and a text label
-with its net name on the metal's text layer, in the top cell. Shapes of one layer in one cell
-are merged into polygons. Database unit: 1 nm.
-"""
+"""GDS writer"""
 
 from pathlib import Path
 
@@ -15,13 +8,17 @@ from laygo2.object.physical import Pin, Rect, Text, VirtualInstance
 
 from ..tech.layers import gds_number
 
+# write with a 1 nm database unit
 DBU_UM = 0.001
 
+# map laygo2 transforms to klayout's
 _TRANSFORMS = {"R0": kdb.Trans.R0, "MX": kdb.Trans.M0, "MY": kdb.Trans.M90, "R180": kdb.Trans.R180}
 
 
 def _box(rect) -> kdb.Box:
     (x0, y0), (x1, y1) = (tuple(int(v) for v in corner) for corner in np.asarray(rect.bbox))
+
+    # grow by the rect's extensions
     hx = int(getattr(rect, "hextension", 0) or 0)
     vy = int(getattr(rect, "vextension", 0) or 0)
     return kdb.Box(x0 - hx, y0 - vy, x1 + hx, y1 + vy)
@@ -34,6 +31,7 @@ def _layer_index(layout: kdb.Layout, layer_pair) -> int:
 
 
 def _fill_cell(layout: kdb.Layout, cell: kdb.Cell, rects) -> None:
+    # merge each layer's shapes
     regions: dict[int, kdb.Region] = {}
     for rect in rects:
         index = _layer_index(layout, rect.layer)
@@ -43,6 +41,7 @@ def _fill_cell(layout: kdb.Layout, cell: kdb.Cell, rects) -> None:
 
 
 def _subcell(layout: kdb.Layout, inst: VirtualInstance, made: dict) -> kdb.Cell:
+    # make one subcell per cell name
     name = inst.cellname
     if name in made:
         return made[name]
@@ -66,6 +65,8 @@ def design_to_layout(design, top_name: str | None = None) -> kdb.Layout:
     top = layout.create_cell(top_name or design.name)
     made: dict[str, kdb.Cell] = {}
     rects = []
+
+    # Walk the Design ourselves, because laygo2's writer needs gdspy and drops instance transforms.
     for element in design.elements.values():
         items = np.asarray(element, dtype=object).ravel() if isinstance(element, np.ndarray) else [element]
         for item in items:
@@ -77,17 +78,23 @@ def design_to_layout(design, top_name: str | None = None) -> kdb.Layout:
             elif isinstance(item, Rect):
                 rects.append(item)
             elif isinstance(item, Text):
+                # skip texts; labels come from the pins
                 continue
             else:
                 raise TypeError(f"{type(item).__name__} {getattr(item, 'name', '')} can't be written to GDS")
+
+    # draw loose rects in the top cell
     _fill_cell(layout, top, rects)
     return layout
 
 
 def _insert_pin(layout: kdb.Layout, top: kdb.Cell, pin: Pin) -> None:
+    # draw the pin shape
     metal = str(pin.layer[0])
     box = _box(pin)
     top.shapes(_layer_index(layout, [metal, "pin"])).insert(box)
+
+    # label the net on the metal's text layer
     top.shapes(_layer_index(layout, [metal, "text"])).insert(
         kdb.Text(str(pin.netname), kdb.Trans(box.center().x, box.center().y)))
 

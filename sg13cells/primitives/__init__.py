@@ -1,1 +1,1 @@
-"""Primitive cells of the library: one generator a file, each a function make(...) -> Cell."""
+"""Primitive cells"""

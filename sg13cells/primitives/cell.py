@@ -1,4 +1,4 @@
-"""A generated cell: its laygo2 Design, its ports and its schematic netlist from intended connectivity."""
+"""Generated cell"""
 
 from dataclasses import dataclass, field
 from pathlib import Path

@@ -1,16 +1,4 @@
-"""The frame shared by the complementary gates (inverter, NAND2, NOR2).
-
-From bottom to top: substrate tie with the VSS rail, the nmos row, the gate-contact row in the
-gap, the pmos row (placed mirrored, gates facing the gap), the n-well tie with the VDD rail.
-Each S/D column is named by its net; sources on a rail net run to their rail on Metal1, every
-other net that is a port is joined on Metal2 through a Via1 on each of its columns and a Metal2
-bar on the gap's centre line. Gates of one net that sit side by side share one poly and Metal1 bar.
-
-Vertical stack, nm (cell origin at the bottom-left corner):
-  tie Activ 30..330; nmos Activ from 660 (pSD.j 0.30 um from the tie's pSD, M1.b between the
-  columns' rail-side ends and the rail); gap NW.d + NW.c = 620 between the two Activ rows;
-  n-well tie 330 above the pmos Activ (pSD.i + pSD.d1), 30 nm margin at the top.
-"""
+"""Complementary gate frame"""
 
 import numpy as np
 from laygo2.object.database import Design
@@ -23,6 +11,8 @@ from ..tech.templates import (COLUMN_M1_GAP_SIDE, COLUMN_M1_RAIL_SIDE, COLUMN_M1
                               mos_netlist_line, mos_template, tie_template, via_template)
 from .cell import Cell
 
+# Stack rows up from the origin at the bottom-left corner, in nm: VSS tie, nmos, gate contacts in the gap,
+# pmos mirrored with its gates facing the gap, VDD tie.
 TIE_MARGIN = nm(r.pSD_c1)                                          # 30
 NMOS_BOTTOM = TIE_MARGIN + TIE_HEIGHT + nm(r.pSD_c1) + nm(r.pSD_j)  # 660
 GAP = nm(r.NW_d) + nm(r.NW_c)                                       # 620
@@ -32,7 +22,7 @@ RAIL_NETS = {"nmos": "VSS", "pmos": "VDD"}
 
 
 def _check_frame_rules() -> None:
-    """The stack above must also keep these spacings; fail loudly if a rule value changes."""
+    """Fail at import if a rule value change breaks the stack's spacings."""
     assert NMOS_BOTTOM - COLUMN_M1_RAIL_SIDE - (TIE_MARGIN + TIE_HEIGHT) >= nm(r.M1_b)
     assert GAP // 2 - GATE_PAD_HALF + COLUMN_M1_GAP_SIDE >= nm(r.M1_b)
     assert GAP // 2 - GATE_PAD_HALF >= nm(r.Gat_d)
@@ -48,11 +38,14 @@ def _rect(x0, y0, x1, y1, layer, netname=None):
 
 def build(name: str, ports: list[str], n_nets: list[str], p_nets: list[str], gate_nets: list[str],
           wn: float, wp: float, l: float) -> Cell:
-    """A complementary cell. n_nets/p_nets name each S/D column (nf + 1), gate_nets each gate (nf);
-    nmos and pmos share the gates. wn, wp: finger widths in um; l: gate length in um."""
+    """A complementary cell. n_nets/p_nets name each S/D column (nf + 1), gate_nets each shared gate (nf);
+    wn, wp: finger widths in um; l: gate length in um."""
+    # check the column count
     nf = len(gate_nets)
     if len(n_nets) != nf + 1 or len(p_nets) != nf + 1:
         raise ValueError(f"{name}: {nf} gates need {nf + 1} S/D nets for each device")
+
+    # put both devices on one pitch
     gn = mos_geometry("nmos", nf, wn, l)
     gp = mos_geometry("pmos", nf, wp, l)
     pitch = max(gn.pitch, gp.pitch)
@@ -60,12 +53,14 @@ def build(name: str, ports: list[str], n_nets: list[str], p_nets: list[str], gat
     gp = mos_geometry("pmos", nf, wp, l, pitch)
     width = gn.width
 
+    # stack the rows
     y_nt = NMOS_BOTTOM + gn.height
     y_pb = y_nt + GAP
     y_pt = y_pb + gp.height
     y_gate = y_nt + GAP // 2
     ntap_y = y_pt + RAIL_TO_PMOS
 
+    # place ties and devices
     grid = placement_grid()
     dsn = Design(name=name, libname="sg13cells")
     ptap = tie_template("ptap").generate(name="TIE_VSS", params={"width": width})
@@ -76,12 +71,12 @@ def build(name: str, ports: list[str], n_nets: list[str], p_nets: list[str], gat
     for inst, y in ((ptap, TIE_MARGIN), (nmos, NMOS_BOTTOM), (pmos, y_pt), (ntap, ntap_y)):
         dsn.place(grid=grid, inst=inst, mn=grid.mn([0, y]))
 
-    # one NWell over the pmos row and its tie
+    # cover pmos and tie with NWell
     dsn.append(_rect(-nm(r.NW_e), y_pb - nm(r.NW_c), width + nm(r.NW_e),
                      ntap_y + TIE_HEIGHT + nm(r.NW_e), "NWell"))
 
+    # join sources to their rails
     half = COLUMN_M1_WIDTH // 2
-    # sources to their rails
     for i, net in enumerate(n_nets):
         if net == RAIL_NETS["nmos"]:
             x = gn.column_x(i)
@@ -91,7 +86,7 @@ def build(name: str, ports: list[str], n_nets: list[str], p_nets: list[str], gat
             x = gp.column_x(i)
             dsn.append(_rect(x - half, y_pt + COLUMN_M1_RAIL_SIDE, x + half, ntap_y, "Metal1"))
 
-    # port nets other than the rails, joined on Metal2
+    # join port nets on Metal2
     m2_half = nm(r.Mn_a) // 2
     via_reach = nm(r.V1_a) // 2 + nm(r.Mn_c1)
     via1 = via_template(1)
@@ -116,14 +111,15 @@ def build(name: str, ports: list[str], n_nets: list[str], p_nets: list[str], gat
         dsn.append(bar)
         label_rects[net] = ("Metal2", bar)
 
-    # gate contacts: one poly and Metal1 bar for each run of same-net gates
+    # join same-net gates in one bar
     half_cont = nm(r.Cnt_a) // 2
     j = 0
     while j < nf:
         k = j
         while k + 1 < nf and gate_nets[k + 1] == gate_nets[j]:
             k += 1
-        # gate centres rounded down to the 5 nm grid (an odd-step L puts the true centre between grid points)
+        # Round gate centres down to the 5 nm grid, because an odd-step L puts the true centre
+        # between grid points.
         centres = [5 * (sum(gn.gate_x(g)) // 10) for g in range(j, k + 1)]
         x0, x1 = centres[0] - GATE_PAD_HALF, centres[-1] + GATE_PAD_HALF
         dsn.append(_rect(x0, y_gate - GATE_PAD_HALF, x1, y_gate + GATE_PAD_HALF, "GatPoly"))
@@ -134,6 +130,7 @@ def build(name: str, ports: list[str], n_nets: list[str], p_nets: list[str], gat
         label_rects.setdefault(gate_nets[j], ("Metal1", bar))
         j = k + 1
 
+    # pin every port
     label_rects["VSS"] = ("Metal1", _rect(0, TIE_MARGIN, width, TIE_MARGIN + TIE_HEIGHT, "Metal1"))
     label_rects["VDD"] = ("Metal1", _rect(0, ntap_y, width, ntap_y + TIE_HEIGHT, "Metal1"))
     for net in ports:
@@ -142,6 +139,7 @@ def build(name: str, ports: list[str], n_nets: list[str], p_nets: list[str], gat
         metal, rect = label_rects[net]
         dsn.append(Pin(xy=np.array(rect.xy), layer=[metal, "pin"], netname=net, name=f"pin_{net}"))
 
+    # write the device lines
     devices = [
         _device_lines("MN", gn, n_nets, gate_nets, "VSS"),
         _device_lines("MP", gp, p_nets, gate_nets, "VDD"),
@@ -155,12 +153,17 @@ def build(name: str, ports: list[str], n_nets: list[str], p_nets: list[str], gat
 def _device_lines(prefix: str, g, sd_nets: list[str], gate_nets: list[str], bulk: str) -> list[str]:
     """Device lines: finger j sits between columns j and j+1; fingers with the same gate, drain and
     source are one device with ng fingers (w is the total width)."""
+    # group fingers by terminals
     fingers: dict[tuple[str, str, str], int] = {}
     for j, gate in enumerate(gate_nets):
         left, right = sd_nets[j], sd_nets[j + 1]
+
+        # take the bulk side as source, otherwise the net first by name
         drain, source = (left, right) if right == bulk or (left != bulk and left > right) else (right, left)
         key = (drain, gate, source)
         fingers[key] = fingers.get(key, 0) + 1
+
+    # write one line per group
     lines = []
     for k, ((drain, gate, source), count) in enumerate(fingers.items()):
         device = mos_geometry(g.kind, count, g.w / 1000, g.l / 1000, g.pitch)

@@ -1,1 +1,1 @@
-"""Technology data of IHP SG13G2 as this library uses it: layers, rule values, templates, grids."""
+"""SG13G2 technology data"""

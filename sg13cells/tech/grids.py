@@ -1,12 +1,4 @@
-"""Placement and routing grids of the library, as laygo2 grids, in nm.
-
-- placement: x on the contacted gate pitch at minimum length (BASE_PITCH, 510 nm), y on the 5 nm
-  manufacturing grid (cells stack their rows from the rules, not on fixed row heights).
-- Metal1: vertical tracks on the S/D columns (x = 255 + k x 510 nm).
-- Metal2: horizontal tracks, pitch = Metal2 width + space rounded up to 5 nm.
-- Metal3: vertical tracks on the S/D columns, like Metal1.
-A test walks every grid against rules.py: each pitch holds a minimum-width wire and the minimum space.
-"""
+"""Placement and routing grids"""
 
 import numpy as np
 from laygo2.object.grid import OneDimGrid, PlacementGrid
@@ -19,15 +11,20 @@ MANUFACTURING_GRID = nm(r.GRID)
 
 
 def placement_grid() -> PlacementGrid:
+    # place x on the gate pitch
     x = OneDimGrid(name="placement_x", scope=[0, BASE_PITCH], elements=[0])
+
+    # Place y on the 5 nm grid alone, because cells stack their rows from the rules, not on fixed row heights.
     y = OneDimGrid(name="placement_y", scope=[0, MANUFACTURING_GRID], elements=[0])
     return PlacementGrid(name="placement", vgrid=x, hgrid=y)
 
 
-# Each routing grid: its layer, direction, track pitch, track offset and the wire width drawn on it.
+# set each layer's tracks, in nm
 ROUTING = {
+    # run Metal1 and Metal3 on the S/D columns
     "Metal1": {"direction": "vertical", "pitch": BASE_PITCH, "offset": BASE_PITCH // 2,
                "width": COLUMN_M1_WIDTH, "min_width": nm(r.M1_a), "min_space": nm(r.M1_b)},
+    # round the pitch up to 5 nm
     "Metal2": {"direction": "horizontal", "pitch": 5 * -(-(nm(r.Mn_a) + nm(r.Mn_b)) // 5), "offset": 0,
                "width": nm(r.Mn_a), "min_width": nm(r.Mn_a), "min_space": nm(r.Mn_b)},
     "Metal3": {"direction": "vertical", "pitch": BASE_PITCH, "offset": BASE_PITCH // 2,
@@ -56,6 +53,5 @@ def nearest_track(layer: str, position_nm: int) -> int:
 
 
 def on_placement_grid(xy) -> bool:
-    """True when a point lies on the placement grid."""
     x, y = np.asarray(xy)
     return x % BASE_PITCH == 0 and y % MANUFACTURING_GRID == 0

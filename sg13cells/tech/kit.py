@@ -1,4 +1,4 @@
-"""Where the process kit lives. Only kits installed under $PDK_ROOT are used."""
+"""Process kit location"""
 
 import os
 from pathlib import Path
@@ -7,9 +7,12 @@ KIT_NAME = "ihp-sg13g2"
 
 
 def kit_root(name: str = KIT_NAME) -> Path:
-    """Folder of the named kit under $PDK_ROOT; fails clearly for a kit this library does not support."""
+    """Folder of the named kit under $PDK_ROOT, the only place kits are looked for."""
+    # refuse other kits
     if name != KIT_NAME:
         raise ValueError(f"kit {name!r} is not supported: sg13cells draws only for {KIT_NAME}")
+
+    # find the kit under PDK_ROOT
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise RuntimeError("PDK_ROOT is not set: the kit's folder can't be found")
@@ -27,6 +30,7 @@ def kit_file(relative: str, name: str = KIT_NAME) -> Path:
     return path
 
 
+# name kit files relative to its root
 LAYER_MAP = "libs.tech/klayout/tech/sg13g2.map"
 DRC_LAYERS = "libs.tech/klayout/tech/drc/rule_decks/layers_def.drc"
 DRC_RULE_VALUES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"

@@ -1,10 +1,6 @@
-"""GDS layer numbers of SG13G2 used by this library, as (layer, datatype).
+"""SG13G2 GDS layer numbers"""
 
-Names follow the kit's layer names; purposes are 'drawing', 'pin' and 'text' (port labels, as the kit's LVS deck reads them).
-A test compares every number with the kit's sg13g2.map (metals and vias) and with the
-layer properties file of the kit (sg13g2.lyp) for the front-end layers the map does not list.
-"""
-
+# map kit layer name and purpose to (layer, datatype)
 LAYERS = {
     ("Activ", "drawing"): (1, 0),
     ("GatPoly", "drawing"): (5, 0),
@@ -12,6 +8,7 @@ LAYERS = {
     ("nSD", "drawing"): (7, 0),
     ("Metal1", "drawing"): (8, 0),
     ("Metal1", "pin"): (8, 2),
+    # Put port labels on the text purpose, because the kit's LVS deck reads them there.
     ("Metal1", "text"): (8, 25),
     ("Metal2", "drawing"): (10, 0),
     ("Metal2", "pin"): (10, 2),
@@ -27,7 +24,7 @@ LAYERS = {
     ("prBoundary", "boundary"): (189, 4),
 }
 
-# Layers that carry a routed net; their pin and text purposes exist above.
+# name the routed metals
 ROUTING_METALS = ("Metal1", "Metal2", "Metal3")
 
 

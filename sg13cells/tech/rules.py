@@ -1,10 +1,6 @@
-"""Design-rule values of SG13G2 used by the templates, in um, named by their rule.
+"""SG13G2 design-rule values"""
 
-Values are those of the kit's KLayout DRC deck (its rule-value table) and of
-"SG13G2 Layout Rules"; a test compares each with the deck's table. Rule names use '_' for '.'
-(M1.b -> M1_b). Templates work in integer nm: use nm(M1_b).
-"""
-
+# Keep values in um, named as in the kit's DRC rule table (M1.b is M1_b); templates convert them with nm().
 GRID = 0.005          # manufacturing grid
 
 # NWell (SG13G2 Layout Rules, 5.1)
@@ -76,7 +72,7 @@ Vn_c1 = 0.05          # min Metal(n) endcap enclosure of Via(n)
 LU_a = 20.0           # max space from P+Activ in NWell to an NWell tie
 LU_b = 20.0           # max space from N+Activ in PWell to a substrate tie
 
-# Device ranges of the kit's models (sg13_lv_nmos, sg13_lv_pmos), not layout rules
+# Device ranges of sg13_lv_nmos and sg13_lv_pmos, not layout rules
 MOS_L_MIN = 0.13
 MOS_L_MAX = 10.0
 MOS_W_MIN = 0.15      # per finger
@@ -91,7 +87,7 @@ def nm(value_um: float) -> int:
     return value_nm
 
 
-# Rules whose value the deck's table lacks: the deck's own rule message states it instead.
+# Read these values from the deck's rule message, because its rule table lacks them.
 IN_DECK_MESSAGE = {"Mn_c1": "M2.c1"}
 
 

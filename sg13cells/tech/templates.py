@@ -1,13 +1,4 @@
-"""laygo2 templates of SG13G2 devices, drawn layer by layer from rules.py (no kit PCell is used).
-
-Units are integer nm. Every template keeps its gate side ("gap side", where the gates are
-contacted) at its top: a cell places an nmos as it is and a pmos mirrored (MX).
-
-Templates:
-- mos_template("nmos"|"pmos"): sg13_lv_nmos / sg13_lv_pmos with nf fingers of width w and length l.
-- tie_template("ptap"|"ntap"): a substrate (pSD) or n-well tie strip with its Metal1 rail.
-- via_template(1|2): one Via1 or Via2 with its metal landing pads.
-"""
+"""SG13G2 device templates"""
 
 from dataclasses import dataclass
 from math import ceil
@@ -19,19 +10,22 @@ from laygo2.object.template import UserDefinedTemplate
 from . import rules as r
 from .rules import nm
 
+# Draw every shape in integer nm from rules.py; no kit PCell is used.
 LIBNAME = "sg13cells"
 
-# Contacted gate pitch at minimum length: L + 2 x Cnt.f + Cnt.a = 0.13 + 0.22 + 0.16 = 0.51 um.
+# contacted gate pitch at minimum length, 510 nm
 BASE_PITCH = nm(r.Gat_a) + 2 * nm(r.Cnt_f) + nm(r.Cnt_a)
-# Half an S/D column of Activ: contact plus its Activ enclosure on each side.
+
+# size S/D Activ around one contact
 COLUMN_HALF = nm(r.Cnt_a) // 2 + nm(r.Cnt_c)
-# Smallest Activ height that holds one contact: the S/D pads of a narrower finger ("dog bone").
 CONTACT_ACTIV = nm(r.Cnt_a) + 2 * nm(r.Cnt_c)
-# S/D Metal1 columns carry a Via1 with its enclosure, which also meets the Metal1 area rule.
+
+# size S/D Metal1 for a Via1
 COLUMN_M1_WIDTH = nm(r.V1_a) + 2 * nm(r.V1_c)
-# How far an S/D Metal1 column runs past the Activ on the rail side (area rule M1.d on short columns).
+
+# Contact the gates at the top, the gap side, so that a cell places an nmos as it is and a pmos mirrored (MX).
+# Run S/D Metal1 150 nm past the Activ on the rail side, so that short columns meet the M1.d area rule.
 COLUMN_M1_RAIL_SIDE = 150
-# How far it stops short of the Activ edge on the gap side: the contact's M1.c1 endcap minus Cnt.c.
 COLUMN_M1_GAP_SIDE = nm(r.Cnt_c) - nm(r.M1_c1)
 TIE_HEIGHT = CONTACT_ACTIV
 
@@ -55,6 +49,7 @@ class MosGeometry:
 
     @property
     def dog_bone(self) -> bool:
+        """A finger narrower than one contact, with wider S/D pads."""
         return self.w < CONTACT_ACTIV
 
     @property
@@ -75,6 +70,8 @@ class MosGeometry:
     def gate_x(self, j: int) -> tuple[int, int]:
         """Left and right edge of gate j (0..nf-1)."""
         centre = self.column_x(j) + self.pitch // 2
+
+        # Round half the length down to 5 nm, so that an odd-step length keeps both edges on the grid.
         left = centre - 5 * (self.l // 10)
         return left, left + self.l
 
@@ -102,17 +99,18 @@ class MosGeometry:
 
 
 def min_pitch(w_nm: int, l_nm: int) -> int:
-    """Smallest gate pitch that is a whole multiple of BASE_PITCH (design review, finding 9)."""
+    """Smallest gate pitch that is a whole multiple of BASE_PITCH."""
     if w_nm >= CONTACT_ACTIV:
         raw = l_nm + 2 * nm(r.Cnt_f) + nm(r.Cnt_a)
     else:
-        # dog bone: the S/D pads must keep Gat.d from the gate poly that runs past them
+        # keep dog-bone pads Gat.d from the gate
         raw = l_nm + 2 * (nm(r.Gat_d) + COLUMN_HALF)
     return ceil(raw / BASE_PITCH) * BASE_PITCH
 
 
 def mos_geometry(kind: str, nf: int, w: float, l: float, pitch: int | None = None) -> MosGeometry:
     """Checked geometry of a transistor; w and l in um. Bad parameters raise ValueError naming them."""
+    # check kind, fingers and range
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"kind must be 'nmos' or 'pmos', not {kind!r}")
     if not isinstance(nf, (int, np.integer)) or isinstance(nf, bool) or nf < 1:
@@ -121,8 +119,12 @@ def mos_geometry(kind: str, nf: int, w: float, l: float, pitch: int | None = Non
         raise ValueError(f"w = {w} um is outside the models' finger width range {r.MOS_W_MIN}..{r.MOS_W_MAX} um")
     if not r.MOS_L_MIN <= l <= r.MOS_L_MAX:
         raise ValueError(f"l = {l} um is outside the models' length range {r.MOS_L_MIN}..{r.MOS_L_MAX} um")
+
+    # check the 5 nm grid
     w_nm = _grid_check("w", w)
     l_nm = _grid_check("l", l)
+
+    # fit the gate pitch
     least = min_pitch(w_nm, l_nm)
     if pitch is None:
         pitch = least
@@ -142,6 +144,8 @@ def mos_shapes(g: MosGeometry) -> dict:
     y0, y1 = g.channel_y
     left_activ = g.column_x(0) - COLUMN_HALF
     right_activ = g.column_x(g.nf) + COLUMN_HALF
+
+    # draw Activ, with pads for a dog bone
     if g.dog_bone:
         shapes["activ_channel"] = _rect([[g.column_x(0), y0], [g.column_x(g.nf), y1]], "Activ")
         for i in range(g.nf + 1):
@@ -149,9 +153,13 @@ def mos_shapes(g: MosGeometry) -> dict:
             shapes[f"activ_pad{i}"] = _rect([[x - COLUMN_HALF, 0], [x + COLUMN_HALF, h]], "Activ")
     else:
         shapes["activ"] = _rect([[left_activ, 0], [right_activ, h]], "Activ")
+
+    # draw the gates
     for j in range(g.nf):
         gl, gr = g.gate_x(j)
         shapes[f"gate{j}"] = _rect([[gl, y0 - nm(r.Gat_c)], [gr, h + nm(r.Gat_c)]], "GatPoly")
+
+    # contact each S/D column on Metal1
     half_cont = nm(r.Cnt_a) // 2
     m1_bottom, m1_top = g.column_m1_y
     for i in range(g.nf + 1):
@@ -160,6 +168,8 @@ def mos_shapes(g: MosGeometry) -> dict:
             shapes[f"cont{i}_{k}"] = _rect([[x - half_cont, yc], [x + half_cont, yc + nm(r.Cnt_a)]], "Cont")
         shapes[f"m1_{i}"] = _rect([[x - COLUMN_M1_WIDTH // 2, m1_bottom], [x + COLUMN_M1_WIDTH // 2, m1_top]],
                                   "Metal1")
+
+    # enclose a pmos in pSD and NWell
     if g.kind == "pmos":
         psd_bottom = min(-nm(r.pSD_c), y0 - nm(r.pSD_i))
         psd_top = max(h + nm(r.pSD_c), y1 + nm(r.pSD_i))
@@ -171,12 +181,15 @@ def mos_shapes(g: MosGeometry) -> dict:
 
 def mos_pins(g: MosGeometry) -> dict:
     """S/D columns S0..S{nf} on Metal1 and gates G0..G{nf-1} on GatPoly."""
+    # pin the S/D columns
     pins = {}
     m1_bottom, m1_top = g.column_m1_y
     for i in range(g.nf + 1):
         x = g.column_x(i)
         pins[f"S{i}"] = Pin(xy=np.array([[x - COLUMN_M1_WIDTH // 2, m1_bottom], [x + COLUMN_M1_WIDTH // 2, m1_top]]),
                             layer=["Metal1", "pin"], netname=f"S{i}")
+
+    # pin the gates
     y0, _ = g.channel_y
     for j in range(g.nf):
         gl, gr = g.gate_x(j)
@@ -224,20 +237,25 @@ def _um(value_nm: int) -> str:
     return f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
 
 
-# ---------------------------------------------------------------- ties
-
 def tie_shapes(kind: str, width: int) -> dict:
     """A tie strip over [0, width] x [0, TIE_HEIGHT], contacts on the S/D column positions."""
+    # check kind and width
     if kind not in ("ptap", "ntap"):
         raise ValueError(f"kind must be 'ptap' or 'ntap', not {kind!r}")
     if width < BASE_PITCH or width % BASE_PITCH:
         raise ValueError(f"width = {width} nm: must be a positive multiple of {BASE_PITCH} nm")
+
+    # draw Activ and the rail
     shapes = {"activ": _rect([[0, 0], [width, TIE_HEIGHT]], "Activ"),
               "rail": _rect([[0, 0], [width, TIE_HEIGHT]], "Metal1")}
+
+    # contact each column
     half_cont = nm(r.Cnt_a) // 2
     for k in range(width // BASE_PITCH):
         x = BASE_PITCH // 2 + k * BASE_PITCH
         shapes[f"cont{k}"] = _rect([[x - half_cont, nm(r.Cnt_c)], [x + half_cont, nm(r.Cnt_c) + nm(r.Cnt_a)]], "Cont")
+
+    # enclose in pSD or NWell
     if kind == "ptap":
         e = nm(r.pSD_c1)
         shapes["psd"] = _rect([[-e, -e], [width + e, TIE_HEIGHT + e]], "pSD")
@@ -266,11 +284,9 @@ def tie_template(kind: str) -> UserDefinedTemplate:
     return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=kind)
 
 
-# ---------------------------------------------------------------- vias
-
 def via_shapes(level: int) -> dict:
-    """Via1 (Metal1 to Metal2) or Via2 (Metal2 to Metal3) centred on the origin, with pads that meet
-    the side and endcap enclosures: the lower pad is long in y, the upper one long in x."""
+    """Via1 or Via2 centred on the origin; the lower pad is long in y, the upper one long in x."""
+    # pick the cut, metals and enclosures
     if level == 1:
         cut, lower, upper = nm(r.V1_a), "Metal1", "Metal2"
         lower_side, lower_end = nm(r.V1_c), nm(r.V1_c1)
@@ -281,6 +297,8 @@ def via_shapes(level: int) -> dict:
         upper_side, upper_end = nm(r.Mn_c), nm(r.Mn_c1)
     else:
         raise ValueError(f"level = {level}: only Via1 and Via2 are drawn")
+
+    # draw the cut and both pads
     half = cut // 2
     upper_w = max(cut + 2 * upper_side, nm(r.Mn_a))
     return {

@@ -1,56 +1,76 @@
 # sg13cells
 
-A Python library of matched layout primitives for IHP SG13G2, drawn with our own laygo2 templates and
-grids (sg13_lv_nmos, sg13_lv_pmos, ptap/ntap ties) and written to GDS through klayout.db; and from it,
-later, `uwb_pg`, a 1.2 V impulse-radio UWB pulse generator. What is built so far: the templates and
-grids, GDS and SPICE export, the inverter, NAND2, NOR2 and single-transistor generators, the substrate
-and n-well guard rings with their continuity check, and the chain of matched delay stages with its
-bench `chain`. Everything not built yet is listed in `signoff/pending`.
+`sg13cells` draws matched analog layout primitives for IHP SG13G2: transistors, inverters, NAND2 and
+NOR2 gates, guard rings and chains of matched delay stages. You call a generator with the sizes you
+want and get a cell that holds its laygo2 layout, its ports and a schematic netlist written from the
+intended connectivity. The layouts are drawn on the project's own templates and grids for
+sg13_lv_nmos and sg13_lv_pmos, with no kit PCell, and are written to GDS through klayout.db. The
+library will later build `uwb_pg`, a 1.2 V impulse-radio UWB pulse generator (`doc/uwb_pg.md`).
 
-## Set-up on a fresh machine
+```python
+from sg13cells.primitives import delay_chain, mos, ptap_ring
 
-    make        # venv, every cell's GDS and netlist, signoff run for each configuration, verdicts printed
-    make test   # the tests as CI runs them: pytest, make ring-check, signoff run, then signoff/pending
+chain = delay_chain.make(6, wn=0.3, wp=0.6, l=0.26, name="chain6_inv2l")
+chain.write_gds("build/gds/chain6_inv2l.gds")
+chain.write_netlist("build/netlists/chain6_inv2l.spice")
 
-Tools the project needs on PATH: `signoff` (the project's sign-off), `klayout`, `magic`, `netgen`,
-`ngspice`, `openvaf`, `xschem`; and the kit at `$PDK_ROOT/ihp-sg13g2`. `.ci/run` checks them and
-installs the rest (Debian python3-venv, make, patch; the venv from PyPI).
+guarded = ptap_ring.surround(mos.make("nmos", w=1.0, l=0.13, nf=2, bulk="VSS"), "VSS", name="nmos_ptap_ring")
+```
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means every failing
-item is on `signoff/pending`; it is not a sign-off.
+Sizes are in um and must lie on the 5 nm grid and inside the models' range (L 0.13 to 10 um, W 0.15
+to 10 um a finger). A size that doesn't raises a ValueError naming the parameter. `doc/primitives.md`
+describes the guard rings, the delay chain and its bench.
 
-## Other targets
+## Set-up
 
-- `make gds`: build/gds/{cell}.gds and build/netlists/{cell}.spice for the showcase cells
-  (`python -m sg13cells build --out build`).
-- `make png`: build/png/{cell}.png, each cell with the kit's layer view (`scripts/png.py` under
-  `klayout -zz`).
-- `make ring-check`: the guard-ring continuity check on every ringed showcase cell
-  (`python -m sg13cells.checks.ring build/gds/CELL.gds ...`).
-- `make signoff`: `signoff run` for each configuration in `signoff/`, then prints `signoff/pending`.
+You need the kit at `$PDK_ROOT/ihp-sg13g2` and these tools on PATH: `signoff` (the project's sign-off),
+`klayout`, `magic`, `netgen`, `ngspice`, `openvaf` and `xschem`. Then run:
 
-## Measured times (this machine, 2026-12-22; `nproc` gives 8)
+    make        # venv, every showcase cell's GDS and netlist, signoff run, verdicts printed
+    make test   # what CI runs: pytest, make ring-check, signoff run, then signoff/pending
 
-- `make venv` from nothing: 29.8 s wall (timed on commit 25b64cf).
-- `make gds` (12 cells, venv present): 1.2 s wall (budget 60 s).
-- pytest (270 tests): 24 s wall (budget 5 min).
-- `signoff run signoff/primitives.toml`: 25.5 s wall, 69.9 s user (budget 10 min), of which the
-  `ring_gap` fault 13 s and the `chain` bench at 7 corners 12 s; run ended 2026-12-22T16:43Z, signoff
-  1.6c, verdict SIGNOFF OPEN (drc 12/12, lvs 24/24, pex 12/12, rebuilt 12/12, faults 1/1, lock PASS;
-  spec: `stage_delay_match` met, 4 rows with no bench yet).
-- `.ci/run` on a clean clone of commit dfb91c7 (11 cells) with an empty HOME, venv included: 1 min 27 s
-  wall.
+`.ci/run` checks the tools and installs the rest (Debian python3-venv, make and patch; the venv from
+PyPI) before it calls `make test`.
 
-## Layout
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
+failing item is on `signoff/pending`, which is not a sign-off. Every part of the specification not
+built yet is listed there too.
 
-- `sg13cells/tech/`: kit lookup, GDS layers, rule values, laygo2 templates, grids.
-- `sg13cells/primitives/`: one generator a file (inverter, nand2, nor2, mos, ptap_ring, ntap_ring,
-  delay_chain).
-- `sg13cells/checks/ring.py`: the guard-ring continuity check.
-- `sg13cells/measure/chain.py`: the post script of the bench `chain` (`benches/chain.sp`).
-- `sg13cells/sim.py`: corner headers and ngspice runs for the project's own simulations.
-- `sg13cells/export/`: GDS through klayout.db; `.subckt` text from intended connectivity.
-- `sg13cells/showcase.py`: the cells signed off in `signoff/primitives.toml`.
-- `doc/primitives.md`: guard rings, the delay chain and its bench, with results;
-  `doc/review.md`: the review table; `doc/uwb_pg.md`: the block's rules before it is built;
-  `doc/design_review.rst`: cases from the second review of the plan.
+## Targets
+
+| target | what it makes |
+|---|---|
+| `make gds` | build/gds/CELL.gds and build/netlists/CELL.spice for every showcase cell (`python -m sg13cells build --out build`) |
+| `make png` | build/png/CELL.png, each cell drawn with the kit's layer view (`scripts/png.py` under `klayout -zz`) |
+| `make ring-check` | the guard-ring continuity check on every ringed showcase cell (`python -m sg13cells.checks.ring`) |
+| `make signoff` | `signoff run` for each configuration in `signoff/`, then `signoff/pending` |
+
+## Measured times
+
+Taken on this machine on 2026-12-22 (`nproc` gives 8; the budgets assume 2 cores).
+
+| step | wall time | budget | run |
+|---|---|---|---|
+| `.ci/run`, clean clone, empty HOME, venv included | 1 min 32 s | 50 min | commit 6cca4bb |
+| `make venv` from nothing | 29.8 s | | commit 25b64cf |
+| `make gds`, 12 cells | 1.2 s | 60 s | commit 7dfb068 |
+| pytest | 24 s | 5 min | commit 6cca4bb |
+| `signoff run signoff/primitives.toml` | 25.5 s | 10 min | commit 7dfb068 |
+
+The signoff run (signoff 1.6c, ended 2026-12-22T16:43Z) spent 13 s on the `ring_gap` fault and 12 s on
+the `chain` bench at 7 corners. Its verdict was SIGNOFF OPEN: drc 12/12, lvs 24/24, pex 12/12, rebuilt
+12/12, faults 1/1 and lock passed, `stage_delay_match` was met, and 4 rows had no bench yet.
+
+## Where things are
+
+| path | contents |
+|---|---|
+| `sg13cells/tech/` | kit lookup, GDS layers, rule values, laygo2 templates, grids |
+| `sg13cells/primitives/` | one generator a file: inverter, nand2, nor2, mos, ptap_ring, ntap_ring, delay_chain |
+| `sg13cells/export/` | GDS through klayout.db, `.subckt` text from intended connectivity |
+| `sg13cells/checks/ring.py` | the guard-ring continuity check |
+| `sg13cells/measure/chain.py` | the post script of the bench `chain` (`benches/chain.sp`) |
+| `sg13cells/sim.py` | corner headers and ngspice runs for the project's own simulations |
+| `sg13cells/showcase.py` | the cells signed off in `signoff/primitives.toml` |
+| `doc/` | `primitives.md`, `uwb_pg.md`, and `design_review.rst`, the review table |
+| `tests/cases/`, `tests/faults/` | test inputs the project writes, and the planted faults |

@@ -1,35 +1,49 @@
-# uwb_pg: description of the block (not built yet)
+# uwb_pg: the pulse generator (not built yet)
 
-The 1.2 V impulse-radio UWB pulse generator: one 7th-derivative Gaussian pulse a clock period, on the
-rising edge. Its limits are the locked specification (`signoff/uwb_pg.limits.toml`). No part of the
-block is built yet; every row, view and fault is on `signoff/pending`. This page holds the rules its
-parts must keep once they are built, each with the pending row that stands for it until then.
+`uwb_pg` makes one 7th-derivative Gaussian pulse on each rising clock edge, at 1.2 V. Its limits are
+the locked specification (`signoff/uwb_pg.limits.toml`). No part of the block is built yet, and every
+row, view and fault of it stands on `signoff/pending`. This page gives the rules its parts must keep
+once they are built, each with the pending row that stands for it until then. Findings are those of
+the design review table (`doc/design_review.rst`).
 
 ## Circuit
 
-- CLK -> input buffer -> matched delay line (taps t0..tN) -> two NAND2 (falling triangles A, C into
-  PMOS MP1, MP2) and two NOR2 (rising triangles B, D into NMOS MN1, MN2) -> drains X -> C_o -> node N;
-  N -> bondwire L_d (pin LD) -> ground; N -> C_d -> OUT -> 50 ohm (bench).
-- One pulse per clock period, on the rising edge. The falling edge drives no shaping transistor.
-- Gate inputs (second review, case 2): each NAND2 and each NOR2 takes the inverse of a tap and the later
-  tap itself, so that its output moves only after a rising clock edge. A NOR2 fed by a tap and the
-  inverse of a later tap goes high only on the falling edge: that wiring is wrong.
+CLK drives an input buffer and a matched delay line with taps t0..tN. Two NAND2 gates make the falling
+triangles A and C for the PMOS devices MP1 and MP2, and two NOR2 gates make the rising triangles B and
+D for the NMOS devices MN1 and MN2. The drains meet at X, which reaches node N through C_o. The
+bondwire L_d (pin LD) runs from N to ground, and C_d runs from N to OUT, which drives the 50 ohm load.
+
+Each shaping gate must move only after a rising clock edge (finding 13). With t_k the non-inverted
+taps and j > i, wire them as follows:
+
+| gate | inputs | drives its device on |
+|---|---|---|
+| NAND2 | t_i, not t_j | from i to j tap delays after the rising edge |
+| NOR2 | not t_i, t_j | from i to j tap delays after the rising edge |
+
+The mirrored wirings, NAND2 (not t_i, t_j) and NOR2 (t_i, not t_j), fire the same pulse after the
+falling edge instead. `tests/test_gate_rule.py` steps an event model of the taps through every wiring
+of both gates and holds this table. Once the block's netlist exists, the same test reads the shaping
+gates' inputs from it.
 
 ## Benches
 
-- `pulse_short` (second review, case 1): X has no DC path and drifts by the difference of push and pull
-  charge each pulse (about 48 mV a pulse for a 3 % imbalance into C_o = 0.5 pF). Its pulses are counted
-  after a settling count measured on the worst mismatch sample and the worst supply, and a run fails
-  when X still moves from one measured pulse to the next. Pending row `uwb_pg:goals:pulse_short_settled`.
-- Falling edge (second review, case 2): a goal at every corner limits the peak-to-peak output in the
-  half period after the falling clock edge against `pulse.vpp_mv`. A one-period spectrum can't show a
-  second pulse as a line, and vpp, fpeak, bw10 and energy can all pass with one. Pending row
+- Steady state of X (findings 12, 16, 18). X has no DC path. Each period maps X's start value onto
+  the next one, and that map settles by itself. Benches start from the operating point, with no
+  `.ic` and no `uic`, and record after a settling count measured where X settles slowest. Each run
+  prints `x_drift_mv`, X's change over the last recorded period, and a goal fails any run above 5 mV.
+  X carries a net label in the top cell, so benches reach it under layout faults too. Pending row
+  `uwb_pg:goals:pulse_short_settled`.
+- Falling edge (findings 13, 19). `fall_ratio` is the output's peak-to-peak in the half period after
+  the falling clock edge over `vpp_mv`. Both `pulse` and `pulse_short` print it, and goals hold each at
+  0.1 or less, so every corner and every mismatch sample is judged. Pending row
   `uwb_pg:goals:falling_edge_pp_ratio`.
 
 ## Verilog-A view
 
-- (second review, case 3) A filter of `ddt` sections is linear: driven by a comparator on CLK it gives
-  the pulse inverted on every falling edge. The filter is driven instead by a one-shot made of CLK and
-  the inverse of a filtered copy of CLK, so it sees one step a period. The model's test compares the
-  output over the whole period, falling edge included, besides fpeak, vpp and energy. Pending row
-  `uwb_pg:view:veriloga_falling_edge`.
+A filter of `ddt` sections is linear, so a comparator on CLK would give the pulse inverted on every
+falling edge (finding 14). A one-shot with a sharp fall would give a second, inverted pulse at its own
+fall (finding 17). The filter is driven instead by c x (1 - lowpass(c)), where c is a smooth comparator
+on CLK and lowpass a first-order section of about 0.5 ns. The model's test compares fpeak, vpp,
+energy and bw10 with the `pulse` bench at tt, and the output's peak-to-peak outside the main pulse,
+over the whole period, against 10 % of vpp. Pending row `uwb_pg:view:veriloga_falling_edge`.
