@@ -33,16 +33,17 @@ def _cut(side: kdb.Box, width: int) -> kdb.Box:
 
 
 def write_gds(path, *, ring=True, nested=False, trans=kdb.Trans(), gap=None, gap_width=500, gap_layers=("Activ", "Metal1"),
-              devices=((0, 0),)):
-    """Top cell with one ptap_ring_t instance and transistors shifted by the given offsets, all under trans."""
+              devices=((0, 0),), kind="ptap", implant="own"):
+    """Top cell with one KIND_ring_t instance and transistors shifted by the given offsets, all under trans.
+    implant: "own" draws pSD (ptap) or NWell (ntap) in the ring cell, "swapped" draws the other one."""
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("ring_demo")
-    layer = {name: layout.layer(*gds_number(name)) for name in ("Activ", "GatPoly", "Cont", "Metal1", "pSD")}
+    layer = {name: layout.layer(*gds_number(name)) for name in ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")}
 
     # Draw the ring subcell
     if ring:
-        cell = layout.create_cell("ptap_ring_t")
+        cell = layout.create_cell(f"{kind}_ring_t")
         for name in ("Activ", "Metal1"):
             band = kdb.Region()
             for side_name, side in SIDES.items():
@@ -54,7 +55,10 @@ def write_gds(path, *, ring=True, nested=False, trans=kdb.Trans(), gap=None, gap
         for side in SIDES.values():
             center = side.center()
             cell.shapes(layer["Cont"]).insert(kdb.Box(center.x - 80, center.y - 80, center.x + 80, center.y + 80))
-        cell.shapes(layer["pSD"]).insert(kdb.Box(-WIDTH - 50, -WIDTH - 50, INNER + WIDTH + 50, INNER + WIDTH + 50))
+        mark = {"ptap": "pSD", "ntap": "NWell"}[kind]
+        if implant == "swapped":
+            mark = {"pSD": "NWell", "NWell": "pSD"}[mark]
+        cell.shapes(layer[mark]).insert(kdb.Box(-WIDTH - 50, -WIDTH - 50, INNER + WIDTH + 50, INNER + WIDTH + 50))
         if nested:
             holder = layout.create_cell("guard_block")
             holder.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans()))
@@ -107,6 +111,39 @@ def test_grid_step_gap_is_open(tmp_path, layer):
     assert len(problems) >= 1
     assert any("ring open" in p and layer in p for p in problems)
     assert not any("ring open" in p and layer not in p for p in problems)
+
+
+def cut_layer(path, layer: str, box: kdb.Box):
+    """Remove a box from one layer of every cell of a GDS, in place."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    index = layout.layer(*gds_number(layer))
+    for cell in layout.each_cell():
+        kept = kdb.Region(cell.shapes(index)) - kdb.Region(box)
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(kept)
+    layout.write(str(path))
+    return path
+
+
+def test_ntap_ring_in_its_well_passes(tmp_path):
+    assert checked(write_gds(tmp_path / "ntap.gds", kind="ntap")) == []
+
+
+@pytest.mark.parametrize("kind, wanted, unwanted", [("ptap", "pSD", "NWell"), ("ntap", "NWell", "pSD")])
+def test_ring_under_the_wrong_implant(tmp_path, kind, wanted, unwanted):
+    problems = checked(write_gds(tmp_path / f"{kind}_swapped.gds", kind=kind, implant="swapped"))
+    assert any("ring implant" in p and f"outside {wanted}" in p for p in problems)
+    assert any("ring implant" in p and f"inside {unwanted}" in p for p in problems)
+
+
+@pytest.mark.parametrize("kind, mark", [("ptap", "pSD"), ("ntap", "NWell")])
+def test_grid_step_gap_in_the_implant(tmp_path, kind, mark):
+    path = write_gds(tmp_path / f"{kind}_implant_gap.gds", kind=kind)
+    side = SIDES["left"]
+    cut = kdb.Box(side.left - 100, side.center().y, side.right + 100, side.center().y + GRID)
+    problems = checked(cut_layer(path, mark, cut))
+    assert problems and all("ring implant" in p and f"outside {mark}" in p for p in problems)
 
 
 def test_device_outside_ring(tmp_path):

@@ -73,8 +73,26 @@ def _hole(layout: kdb.Layout, cell: kdb.Cell, layer: str, trans: kdb.ICplxTrans,
     return kdb.Region(kdb.Polygon(list(polygons[0].each_point_hole(0))))
 
 
+def _flat(layout: kdb.Layout, top: kdb.Cell, layer: str) -> kdb.Region:
+    return kdb.Region(top.begin_shapes_rec(layout.layer(*gds_number(layer)))).merged()
+
+
+def _implant(activ: kdb.Region, name: str, label: str, psd: kdb.Region, nwell: kdb.Region,
+             problems: list[str]) -> None:
+    # a substrate tap needs pSD and no well; an n-well tap needs the well and no pSD
+    wanted, unwanted = (("pSD", psd), ("NWell", nwell)) if name.startswith("ptap") else (("NWell", nwell),
+                                                                                        ("pSD", psd))
+    missing = activ - wanted[1]
+    if not missing.is_empty():
+        problems.append(f"ring implant: {label}: Activ at {missing.bbox()} lies outside {wanted[0]}")
+    crossed = activ & unwanted[1]
+    if not crossed.is_empty():
+        problems.append(f"ring implant: {label}: Activ at {crossed.bbox()} lies inside {unwanted[0]}")
+
+
 def _rings(layout: kdb.Layout, top: kdb.Cell, problems: list[str]) -> list[_Ring]:
     rings = []
+    psd, nwell = _flat(layout, top, "pSD"), _flat(layout, top, "NWell")
     walker = top.begin_instances_rec()
     while not walker.at_end():
         cell = walker.inst_cell()
@@ -86,6 +104,7 @@ def _rings(layout: kdb.Layout, top: kdb.Cell, problems: list[str]) -> list[_Ring
             label = "/".join([top.name, *parents, cell.name]) + " " + _placement(trans)
             activ = _hole(layout, cell, "Activ", trans, label, problems)
             metal = _hole(layout, cell, "Metal1", trans, label, problems)
+            _implant(_band(layout, cell, "Activ", trans), cell.name, label, psd, nwell, problems)
             closed = activ is not None and metal is not None
             rings.append(_Ring(label, activ & metal if closed else kdb.Region()))
         walker.next()

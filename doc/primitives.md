@@ -42,13 +42,16 @@ ring, and every ring must hold a device. The command exits non-zero on any probl
 | message | cause |
 |---|---|
 | `ring open: CELL/RING at (x,y): LAYER forms N polygons with M holes` | a gap or a missing side in the ring's Activ or Metal1 |
+| `ring implant: CELL/RING: Activ at BOX lies outside pSD` (or `inside NWell`) | a substrate ring's tap not wholly under pSD, or in a well; the n-well ring's the other way round |
 | `device outside ring: BOX in CELL` | a device in no ring's hole |
 | `ring guards no device: CELL/RING` | a closed ring with nothing in it |
 | `no ring found in CELL` | no ring subcell in the GDS |
 | `GDS not found: PATH`, `GDS unreadable: PATH: reason` | a missing, garbled or multi-top file |
 
-The check only judges continuity and placement. Contacts, implants and wells are judged by signoff's
-DRC. The planted fault `ring_gap` (`tests/faults/ring_gap.patch`) leaves the right side out of every
+A gap in a ring's pSD or NWell leaves that part of the band untied, so the check also holds every
+ring's Activ under its own implant. In one probe, a 1 um pSD gap across a side of `nmos_ptap_ring`
+failed the kit's DRC (run_drc.py) only on Cnt.g1 and Cnt.g2, from the contacts at its edges, so a gap
+that falls between two contacts may pass DRC. Contacts are judged by signoff's DRC. The planted fault `ring_gap` (`tests/faults/ring_gap.patch`) leaves the right side out of every
 ring. signoff applies it to a copy, runs `make gds` and `make ring-check`, and expects `ring open`.
 
 ## Delay chain
