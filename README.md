@@ -51,13 +51,13 @@ Taken on this machine on 2026-12-22 (`nproc` gives 8; the budgets assume 2 cores
 
 | step | wall time | budget | run |
 |---|---|---|---|
-| `.ci/run`, clean clone, empty HOME, venv included | 1 min 32 s | 50 min | commit 6cca4bb |
+| `.ci/run`, clean clone, empty HOME, venv included | 1 min 30 s | 50 min | commit 686984d |
 | `make venv` from nothing | 29.8 s | | commit 25b64cf |
-| `make gds`, 12 cells | 1.2 s | 60 s | commit 7dfb068 |
-| pytest | 24 s | 5 min | commit 6cca4bb |
-| `signoff run signoff/primitives.toml` | 25.5 s | 10 min | commit 7dfb068 |
+| `make gds`, 12 cells | 1.5 s | 60 s | commit 686984d |
+| pytest, 281 tests (inside that `.ci/run`) | 27 s | 5 min | commit 686984d |
+| `signoff run signoff/primitives.toml` | 25.9 s | 10 min | commit 686984d |
 
-The signoff run (signoff 1.6c, ended 2026-12-22T16:43Z) spent 13 s on the `ring_gap` fault and 12 s on
+The signoff run (signoff 1.6c, ended 2026-12-22T16:55Z) spent 14 s on the `ring_gap` fault and 11 s on
 the `chain` bench at 7 corners. Its verdict was SIGNOFF OPEN: drc 12/12, lvs 24/24, pex 12/12, rebuilt
 12/12, faults 1/1 and lock passed, `stage_delay_match` was met, and 4 rows had no bench yet.
 
