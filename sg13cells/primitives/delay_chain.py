@@ -55,7 +55,7 @@ def make(stages: int = 6, wn: float = 0.3, wp: float = 0.6, l: float = 0.26, nf:
     pins = {p.netname: p for p in unit.design.elements.values() if isinstance(p, Pin)}
     width = unit.params["width_nm"]
     lines = []
-    for i, (stage, net_in, net_out) in enumerate(units):
+    for i, (_, net_in, net_out) in enumerate(units):
         prefix = f"U{i}_"
         for element in unit.design.elements.values():
             if isinstance(element, (Rect, VirtualInstance)) and not isinstance(element, Pin):
@@ -70,7 +70,8 @@ def make(stages: int = 6, wn: float = 0.3, wp: float = 0.6, l: float = 0.26, nf:
     reach = nm(r.V1_a) // 2 + nm(r.Mn_c1)
     m2_half = nm(r.Mn_a) // 2
     via1 = via_template(1)
-    # The front dummy gets the same wire from where an output would be, so its input matches the rest.
+
+    # Give the front dummy the same wire, from where an output would be, so that its input load matches.
     wires = {}
     for i in range(len(units)):
         via = via1.generate(name=f"V1_in{i}")
@@ -83,7 +84,7 @@ def make(stages: int = 6, wn: float = 0.3, wp: float = 0.6, l: float = 0.26, nf:
 
     # label the input, every tap and the rails
     labels = [("IN", wires[0], 0)]
-    for i, (stage, _, net_out) in enumerate(units):
+    for i, (_, _, net_out) in enumerate(units):
         if net_out.startswith("T") and not net_out.endswith("_mid"):
             labels.append((net_out, pins["Y"], i * width))
     labels += [("VDD", pins["VDD"], 0), ("VSS", pins["VSS"], 0)]
