@@ -62,9 +62,8 @@ def _placement(trans: kdb.ICplxTrans) -> str:
     return text
 
 
-def _hole(layout: kdb.Layout, cell: kdb.Cell, layer: str, trans: kdb.ICplxTrans, label: str,
-          problems: list[str]) -> kdb.Region | None:
-    polygons = list(_band(layout, cell, layer, trans).each())
+def _hole(band: kdb.Region, layer: str, label: str, problems: list[str]) -> kdb.Region | None:
+    polygons = list(band.each())
     holes = sum(polygon.holes() for polygon in polygons)
     if len(polygons) != 1 or holes != 1:
         problems.append(f"ring open: {label}: {layer} forms {_count(len(polygons), 'polygon')} "
@@ -102,9 +101,10 @@ def _rings(layout: kdb.Layout, top: kdb.Cell, problems: list[str]) -> list[_Ring
         if is_ring_cell(cell.name) and not any(is_ring_cell(name) for name in parents):
             trans = walker.trans() * walker.inst_trans()
             label = "/".join([top.name, *parents, cell.name]) + " " + _placement(trans)
-            activ = _hole(layout, cell, "Activ", trans, label, problems)
-            metal = _hole(layout, cell, "Metal1", trans, label, problems)
-            _implant(_band(layout, cell, "Activ", trans), cell.name, label, psd, nwell, problems)
+            activ_band = _band(layout, cell, "Activ", trans)
+            activ = _hole(activ_band, "Activ", label, problems)
+            metal = _hole(_band(layout, cell, "Metal1", trans), "Metal1", label, problems)
+            _implant(activ_band, cell.name, label, psd, nwell, problems)
             closed = activ is not None and metal is not None
             rings.append(_Ring(label, activ & metal if closed else kdb.Region()))
         walker.next()

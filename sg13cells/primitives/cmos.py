@@ -112,21 +112,12 @@ def build(name: str, ports: list[str], n_nets: list[str], p_nets: list[str], gat
         label_rects[net] = ("Metal2", bar)
 
     # join same-net gates in one bar
-    half_cont = nm(r.Cnt_a) // 2
     j = 0
     while j < nf:
         k = j
         while k + 1 < nf and gate_nets[k + 1] == gate_nets[j]:
             k += 1
-        # Round gate centres down to the 5 nm grid, because an odd-step L puts the true centre
-        # between grid points.
-        centres = [5 * (sum(gn.gate_x(g)) // 10) for g in range(j, k + 1)]
-        x0, x1 = centres[0] - GATE_PAD_HALF, centres[-1] + GATE_PAD_HALF
-        dsn.append(_rect(x0, y_gate - GATE_PAD_HALF, x1, y_gate + GATE_PAD_HALF, "GatPoly"))
-        bar = _rect(x0, y_gate - GATE_PAD_HALF, x1, y_gate + GATE_PAD_HALF, "Metal1", gate_nets[j])
-        dsn.append(bar)
-        for c in centres:
-            dsn.append(_rect(c - half_cont, y_gate - half_cont, c + half_cont, y_gate + half_cont, "Cont"))
+        bar = gate_bar(dsn, gn, range(j, k + 1), y_gate, gate_nets[j])
         label_rects.setdefault(gate_nets[j], ("Metal1", bar))
         j = k + 1
 
@@ -148,6 +139,21 @@ def build(name: str, ports: list[str], n_nets: list[str], p_nets: list[str], gat
     return Cell(name=name, design=dsn, ports=list(ports), device_lines=lines,
                 params={"wn": wn, "wp": wp, "l": l, "nf": nf, "pitch": pitch,
                         "width_nm": width, "height_nm": ntap_y + TIE_HEIGHT + TIE_MARGIN})
+
+
+def gate_bar(dsn, g, gates, y_gate: int, net: str) -> Rect:
+    """Contact the given gates of a device on one poly and Metal1 bar centred at y_gate; returns the Metal1."""
+    # Round gate centres down to the 5 nm grid, because an odd-step L puts the true centre
+    # between grid points.
+    centres = [5 * (sum(g.gate_x(j)) // 10) for j in gates]
+    x0, x1 = centres[0] - GATE_PAD_HALF, centres[-1] + GATE_PAD_HALF
+    dsn.append(_rect(x0, y_gate - GATE_PAD_HALF, x1, y_gate + GATE_PAD_HALF, "GatPoly"))
+    bar = _rect(x0, y_gate - GATE_PAD_HALF, x1, y_gate + GATE_PAD_HALF, "Metal1", net)
+    dsn.append(bar)
+    half_cont = nm(r.Cnt_a) // 2
+    for c in centres:
+        dsn.append(_rect(c - half_cont, y_gate - half_cont, c + half_cont, y_gate + half_cont, "Cont"))
+    return bar
 
 
 def _device_lines(prefix: str, g, sd_nets: list[str], gate_nets: list[str], bulk: str) -> list[str]:

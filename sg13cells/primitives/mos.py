@@ -9,7 +9,7 @@ from ..tech.grids import placement_grid
 from ..tech.rules import nm
 from ..tech.templates import COLUMN_M1_RAIL_SIDE, COLUMN_M1_WIDTH, mos_geometry, mos_netlist_line, mos_template, \
     via_template
-from .cmos import GAP, GATE_PAD_HALF
+from .cmos import GAP, gate_bar
 from .cell import Cell
 
 # Source bar on Metal1 under the device, one Metal1 space below the S/D columns' ends
@@ -65,16 +65,8 @@ def make(kind: str = "nmos", w: float = 1.0, l: float = 0.13, nf: int = 1, bulk:
         labels["D"] = ("Metal1", _column(g, drains[0]))
 
     # contact the gates on one poly and Metal1 bar above the device
-    y_gate = g.height + GAP // 2
-    centres = [5 * (sum(g.gate_x(j)) // 10) for j in range(nf)]
-    x0, x1 = centres[0] - GATE_PAD_HALF, centres[-1] + GATE_PAD_HALF
-    dsn.append(_rect(x0, y_gate - GATE_PAD_HALF, x1, y_gate + GATE_PAD_HALF, "GatPoly"))
-    gate_bar = _rect(x0, y_gate - GATE_PAD_HALF, x1, y_gate + GATE_PAD_HALF, "Metal1", "G")
-    dsn.append(gate_bar)
-    half_cont = nm(r.Cnt_a) // 2
-    for c in centres:
-        dsn.append(_rect(c - half_cont, y_gate - half_cont, c + half_cont, y_gate + half_cont, "Cont"))
-    labels["G"] = ("Metal1", gate_bar)
+    bar = gate_bar(dsn, g, range(nf), g.height + GAP // 2, "G")
+    labels["G"] = ("Metal1", bar)
 
     for net, (metal, rect) in labels.items():
         dsn.append(Pin(xy=np.array(rect.xy), layer=[metal, "pin"], netname=net, name=f"pin_{net}"))
