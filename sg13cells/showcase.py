@@ -1,6 +1,7 @@
 """Showcase cells of the library"""
 
-from .primitives import delay_chain, inverter, mos, nand2, nor2, ntap_ring, ptap_ring
+from .primitives import delay_chain, inverter, mirror, mos, nand2, nor2, ntap_ring, pair_common_centroid, \
+    pair_interdigitated, ptap_ring
 
 SHOWCASE = {
     # minimum inverter: narrow fingers with dog-bone S/D pads
@@ -26,6 +27,16 @@ SHOWCASE = {
     # delay chains of inv_2l stages: the bench's six inverting stages, and three non-inverting ones
     "chain6_inv2l": lambda: delay_chain.make(6, wn=0.3, wp=0.6, l=0.26, name="chain6_inv2l"),
     "chain3_buf2l": lambda: delay_chain.make(3, wn=0.3, wp=0.6, l=0.26, inverting=False, name="chain3_buf2l"),
+
+    # matched pairs, a small and a large one of each pattern
+    "pair_id_w1_nf4": lambda: pair_interdigitated.make("nmos", w=1.0, l=0.26, nf=4, name="pair_id_w1_nf4"),
+    "pair_id_w2_nf8": lambda: pair_interdigitated.make("nmos", w=2.0, l=0.5, nf=8, name="pair_id_w2_nf8"),
+    "pair_cc_w1_nf4": lambda: pair_common_centroid.make("nmos", w=1.0, l=0.26, nf=4, name="pair_cc_w1_nf4"),
+    "pair_cc_w2_nf8": lambda: pair_common_centroid.make("nmos", w=2.0, l=0.5, nf=8, name="pair_cc_w2_nf8"),
+
+    # mirrors: a small nmos 1:1, and a large pmos with outputs of 1 and 2 times the reference
+    "mirror_nmos_x1": lambda: mirror.make("nmos", w=1.0, l=0.5, nf=4, ratios=(1,), name="mirror_nmos_x1"),
+    "mirror_pmos_x1x2": lambda: mirror.make("pmos", w=2.0, l=1.0, nf=4, ratios=(1, 2), name="mirror_pmos_x1x2"),
 }
 
 
