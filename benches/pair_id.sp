@@ -1,0 +1,32 @@
+pair_id input-offset testbench, both interdigitated showcase pairs on tail currents, drains held at vdd/2
+* Stimulus: the differential input vid is swept through zero about a 0.7 V common mode, half of it on
+* each gate. Each tail sinks 5 uA per um of the pair's total width, so both pairs sit at one current density.
+
+vcm cm 0 0.7
+vid vid 0 0
+vdd vdd 0 {vdd}
+
+* small pair, 2 x 4 um
+ega_small ga_small cm vid 0 0.5
+egb_small gb_small cm vid 0 -0.5
+vda_small da_small 0 {vdd/2}
+vdb_small db_small 0 {vdd/2}
+itail_small s_small 0 40u
+xsmall da_small db_small ga_small gb_small s_small 0 pair_id_w1_nf4
+
+* large pair, 2 x 16 um
+ega_large ga_large cm vid 0 0.5
+egb_large gb_large cm vid 0 -0.5
+vda_large da_large 0 {vdd/2}
+vdb_large db_large 0 {vdd/2}
+itail_large s_large 0 160u
+xlarge da_large db_large ga_large gb_large s_large 0 pair_id_w2_nf8
+
+.control
+set num_threads=1
+* tighten the solver, so that the current difference resolves a few uV of input
+option reltol=1e-7 abstol=1e-15 vntol=1e-9
+dc vid -2m 2m 0.05m
+write pair_id.raw v(ga_small) v(gb_small) v(da_small) v(db_small) i(vda_small) i(vdb_small) v(ga_large) v(gb_large) v(da_large) v(db_large) i(vda_large) i(vdb_large)
+.endc
+.end
