@@ -1,5 +1,6 @@
 pair_id input-offset testbench, both interdigitated showcase pairs on tail currents, drains held at vdd/2
-* Stimulus: the differential input vid is swept through zero about a 0.7 V common mode, half of it on
+* Stimulus: the differential input vid is swept from -25 to 25 mV, wide enough for random mismatch,
+* about a 0.7 V common mode, half of it on
 * each gate. Each tail sinks 5 uA per um of the pair's total width, so both pairs sit at one current density.
 
 vcm cm 0 0.7
@@ -26,7 +27,7 @@ xlarge da_large db_large ga_large gb_large s_large 0 pair_id_w2_nf8
 set num_threads=1
 * tighten the solver, so that the current difference resolves a few uV of input
 option reltol=1e-7 abstol=1e-15 vntol=1e-9
-dc vid -2m 2m 0.05m
+dc vid -25m 25m 0.05m
 write pair_id.raw v(ga_small) v(gb_small) v(da_small) v(db_small) i(vda_small) i(vdb_small) v(ga_large) v(gb_large) v(da_large) v(db_large) i(vda_large) i(vdb_large)
 .endc
 .end

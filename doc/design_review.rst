@@ -89,8 +89,9 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
      - uwb_pg holds no mirror, so the mirror fault can't fail its run.
      - medium
      - ``mirror_m1_spacing`` and ``ring_gap`` go in ``signoff/primitives.toml``.
-     - ``ring_gap`` is a [[fault]] there, caught by ``make ring-check``; pending
-       ``brief:fault:mirror_m1_spacing``
+     - Both are [[fault]] entries there. signoff's faults check catches ``ring_gap`` through
+       ``make ring-check`` and ``mirror_m1_spacing`` through drc (10 M1.b errors in
+       ``mirror_nmos_x1`` in a standalone run of the kit's deck on the patched build).
    * - 12
      - Mismatch samples are measured before X settles; a 3 % push/pull imbalance walks X on, and the
        spread row judges pulses no user gets.

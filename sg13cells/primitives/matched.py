@@ -66,12 +66,14 @@ def _pin(dsn, net: str, metal: str, rect: Rect) -> None:
 
 def spread(counts: dict) -> list[str]:
     """Labels with the given unit counts in an even interleave: each slot goes to the label furthest behind
-    its share, the first listed on a tie."""
+    its share, the first listed on a tie, and not to the label of the slot before while another is left."""
     total = sum(counts.values())
     placed = dict.fromkeys(counts, 0)
     order = []
     for slot in range(total):
-        label = max(counts, key=lambda k: (slot + 1) * counts[k] / total - placed[k])
+        left = [label for label in counts if placed[label] < counts[label]]
+        choices = [label for label in left if not order or label != order[-1]] or left
+        label = max(choices, key=lambda k: (slot + 1) * counts[k] / total - placed[k])
         placed[label] += 1
         order.append(label)
     return order
@@ -147,9 +149,10 @@ def build(name: str, kind: str, w: float, l: float, row: Row, bulk: str, ports: 
     for j in (0, nf - 1):
         _dummy_gate(dsn, g, j, bar_centre)
 
-    # contact the gates above the row
+    # contact the gates above the row; a diode's port stays on its drain track
     y_gate = h + GAP // 2
-    labels.update(_gates(dsn, g, row, columns, y_gate))
+    for net, item in _gates(dsn, g, row, columns, y_gate).items():
+        labels.setdefault(net, item)
 
     # pin the ports
     for net in ports:

@@ -20,8 +20,10 @@ def make(kind: str = "nmos", w: float = 1.0, l: float = 0.5, nf: int = 4, ratios
         raise ValueError("ratios = (): the mirror needs at least one output")
     counts = {"R": nf // matched.FINGERS_PER_UNIT}
     for k, ratio in enumerate(ratios, start=1):
+        if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not ratio > 0:
+            raise ValueError(f"ratios[{k - 1}] = {ratio!r}: a ratio must be a positive number")
         units = ratio * counts["R"]
-        if isinstance(ratio, bool) or not ratio > 0 or units != int(units) or int(units) % 2:
+        if units != int(units) or int(units) % 2:
             raise ValueError(f"ratios[{k - 1}] = {ratio!r}: ratio x nf must be a multiple of 4 fingers")
         counts[f"O{k}"] = int(units)
 
