@@ -15,8 +15,8 @@ from . import rings
 from .cell import Cell
 from .cmos import GAP, GATE_PAD_HALF, gate_bar
 
-# A unit is two fingers about one drain (S D S); each end of the row holds one dummy finger whose gate
-# and both sides are on the source net, which LVS drops as a shorted device.
+# A unit is two fingers about one drain (S D S). Each end of the row holds one dummy finger with its gate
+# and both sides on the source net, which LVS drops as a shorted device.
 FINGERS_PER_UNIT = 2
 
 # Metal2 track pitch, and the Via1 pads on Metal1 and Metal2
@@ -89,8 +89,7 @@ def centred(counts: dict) -> list[str]:
     return half + half[::-1]
 
 
-def build(name: str, kind: str, w: float, l: float, row: Row, bulk: str, ports: list[str],
-          ring: bool = True) -> Cell:
+def build(name: str, kind: str, w: float, l: float, row: Row, bulk: str, ports: list[str]) -> Cell:
     """The row's devices, wired and pinned, inside a guard ring on bulk (ptap for nmos, ntap for pmos).
     Drains run on Metal2 tracks across the row, gates on Metal2 tracks above it (or one gate bar when all
     devices share the gate), sources on a Metal1 bar below it."""
@@ -155,6 +154,9 @@ def build(name: str, kind: str, w: float, l: float, row: Row, bulk: str, ports: 
         labels.setdefault(net, item)
 
     # pin the ports
+    missing = [net for net in ports if net not in labels and net != bulk]
+    if missing:
+        raise ValueError(f"{name}: ports {missing} are on no wire of the row")
     for net in ports:
         if net in labels:
             metal, rect = labels[net]
@@ -171,8 +173,6 @@ def build(name: str, kind: str, w: float, l: float, row: Row, bulk: str, ports: 
 
     cell = Cell(name=name, design=dsn, ports=list(ports), device_lines=lines,
                 params={"kind": kind, "w": w, "l": l, "units": " ".join(row.units), "pitch": g.pitch})
-    if not ring:
-        return cell
 
     # ring the row, and strap the source bar to the ring when it is the bulk
     ring_kind = "ptap" if kind == "nmos" else "ntap"
@@ -182,9 +182,6 @@ def build(name: str, kind: str, w: float, l: float, row: Row, bulk: str, ports: 
         centre = 5 * ((first + last) // 10)
         dsn.append(_rect(centre - BULK_STRAP_WIDTH // 2, frame[1] + rings.BAND // 2,
                          centre + BULK_STRAP_WIDTH // 2, bar_bottom, "Metal1", bulk))
-    missing = [net for net in ports if net not in labels and net != bulk]
-    if missing:
-        raise ValueError(f"{name}: ports {missing} are on no wire of the row")
     return cell
 
 

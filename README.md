@@ -1,25 +1,28 @@
 # sg13cells
 
 `sg13cells` draws matched analog layout primitives for IHP SG13G2: transistors, inverters, NAND2 and
-NOR2 gates, guard rings and chains of matched delay stages. You call a generator with the sizes you
+NOR2 gates, guard rings, chains of matched delay stages, interdigitated and common-centroid
+differential pairs, and current mirrors. You call a generator with the sizes you
 want and get a cell that holds its laygo2 layout, its ports and a schematic netlist written from the
 intended connectivity. The layouts are drawn on the project's own templates and grids for
 sg13_lv_nmos and sg13_lv_pmos, with no kit PCell, and are written to GDS through klayout.db. The
 library will later build `uwb_pg`, a 1.2 V impulse-radio UWB pulse generator (`doc/uwb_pg.md`).
 
 ```python
-from sg13cells.primitives import delay_chain, mos, ptap_ring
+from sg13cells.primitives import delay_chain, mirror, mos, pair_common_centroid, ptap_ring
 
 chain = delay_chain.make(6, wn=0.3, wp=0.6, l=0.26, name="chain6_inv2l")
 chain.write_gds("build/gds/chain6_inv2l.gds")
 chain.write_netlist("build/netlists/chain6_inv2l.spice")
 
 guarded = ptap_ring.surround(mos.make("nmos", w=1.0, l=0.13, nf=2, bulk="VSS"), "VSS", name="nmos_ptap_ring")
+pair = pair_common_centroid.make("nmos", w=1.0, l=0.26, nf=4, name="pair_cc_w1_nf4")
+sources = mirror.make("pmos", w=2.0, l=1.0, nf=4, ratios=(1, 2), name="mirror_pmos_x1x2")
 ```
 
 Sizes are in um and must lie on the 5 nm grid and inside the models' range (L 0.13 to 10 um, W 0.15
 to 10 um a finger). A size that doesn't raises a ValueError naming the parameter. `doc/primitives.md`
-describes the guard rings, the delay chain and its bench.
+describes the guard rings, the delay chain, the pairs and the mirrors, with their benches and results.
 
 ## Set-up
 
@@ -66,10 +69,10 @@ the `chain` bench at 7 corners. Its verdict was SIGNOFF OPEN: drc 12/12, lvs 24/
 | path | contents |
 |---|---|
 | `sg13cells/tech/` | kit lookup, GDS layers, rule values, laygo2 templates, grids |
-| `sg13cells/primitives/` | one generator a file: inverter, nand2, nor2, mos, ptap_ring, ntap_ring, delay_chain |
+| `sg13cells/primitives/` | one generator a file: inverter, nand2, nor2, mos, ptap_ring, ntap_ring, delay_chain, pair_interdigitated, pair_common_centroid, mirror; `matched.py` draws their shared row |
 | `sg13cells/export/` | GDS through klayout.db, `.subckt` text from intended connectivity |
 | `sg13cells/checks/ring.py` | the guard-ring continuity check |
-| `sg13cells/measure/chain.py` | the post script of the bench `chain` (`benches/chain.sp`) |
+| `sg13cells/measure/` | the post scripts of the benches in `benches/`: `chain`, `pair` (for `pair_id` and `pair_cc`), `mirror` |
 | `sg13cells/sim.py` | corner headers and ngspice runs for the project's own simulations |
 | `sg13cells/showcase.py` | the cells signed off in `signoff/primitives.toml` |
 | `doc/` | `primitives.md`, `uwb_pg.md`, and `design_review.rst`, the review table |

@@ -1,4 +1,4 @@
-# Guard rings and the matched delay chain
+# Guard rings, delay chain, matched pairs and mirrors
 
 ## Guard rings
 
@@ -141,3 +141,137 @@ that range with its 15 % margin.
 `test_bench_sees_one_weak_stage` narrows the nmos of stage 3 by 10 % in the schematic netlist. In its
 first run (2026-12-22, in the commit that added it) the bench gave stage_mismatch_pct 2.67 % with stage 3 as the worst, so a single device of that size
 off by 10 % is just past the row's limit.
+
+## Matched pairs
+
+`pair_interdigitated.make(kind, w, l, nf)` and `pair_common_centroid.make(kind, w, l, nf)` draw two
+devices A and B of `nf` fingers each in one row of a single transistor template. Every finger has the
+same orientation. A unit is two fingers about one drain, and neighbouring units share a source column.
+One dummy finger sits at each end, with its gate and both sides on S, so LVS drops it as a shorted
+device. The row is placed in a substrate ring on VSS (nmos) or an n-well ring on VDD (pmos).
+
+| pattern | generator | nf per device | order of the units |
+|---|---|---|---|
+| interdigitated | `pair_interdigitated` | even | A B A B .. |
+| common centroid | `pair_common_centroid` | a multiple of 4 | A B B A, repeated |
+
+Any other `nf` raises a ValueError naming `nf`.
+
+| port | where |
+|---|---|
+| DA, DB | Metal2 tracks across the row, one Via1 on each drain column; both tracks have the same length |
+| GA, GB | Metal2 tracks above the row; each unit's two gates share a poly and Metal1 bar lifted to its track |
+| S | Metal1 bar under the row, joining every source column and the dummies' gates |
+| VSS or VDD | the ring, which is also the devices' bulk |
+
+Every port is labelled at the centre of its wire. Connect the tail at the centre of the source bar,
+where S is labelled, because the bar's resistance times the tail current appears as offset when the
+current leaves at one end. The interdigitated row is mirror-symmetric with A and B exchanged, so its
+sources see the same wiring. In the common-centroid row A holds both end units, whose outer source
+columns carry one finger's current instead of two, so A's sources sit slightly lower and its gate
+needs a little less voltage at balance.
+
+## Current mirror
+
+`mirror.make(kind, w, l, nf, ratios)` draws a diode-connected reference of `nf` fingers and one output
+for each entry of `ratios`, output k having `ratios[k] x nf` fingers. Both counts must be multiples
+of 4. The units are interleaved evenly over one half of the row and mirrored into the other half, so
+every device has its centroid at the row's centre. One gate bar joins every gate above the row, and
+the reference's drain columns rise to it on Metal1. The sources and the dummies share the Metal1 bar
+under the row, which is strapped to the ring at its centre.
+
+| port | where |
+|---|---|
+| REF | the reference's Metal2 drain track, and through the diode tie the shared gate bar |
+| OUT1 .. OUTn | one Metal2 drain track an output, all of the reference's track's length |
+| VSS or VDD | the sources' rail and the ring |
+
+The planted fault `mirror_m1_spacing` (`tests/faults/mirror_m1_spacing.patch`) moves the Metal1 of
+the shared gate bar 30 nm down, which leaves 0.15 um to the S/D columns, under M1.b (0.18 um).
+signoff applies it to a copy, runs `make gds`, and expects its drc check to fail. Only the mirrors
+have that bar.
+
+## Showcase cells
+
+| cell | generator and size | devices |
+|---|---|---|
+| `pair_id_w1_nf4` | interdigitated nmos, w 1 um, l 0.26 um, nf 4 | 2 x 4 um |
+| `pair_id_w2_nf8` | interdigitated nmos, w 2 um, l 0.5 um, nf 8 | 2 x 16 um |
+| `pair_cc_w1_nf4` | common-centroid nmos, w 1 um, l 0.26 um, nf 4 | 2 x 4 um |
+| `pair_cc_w2_nf8` | common-centroid nmos, w 2 um, l 0.5 um, nf 8 | 2 x 16 um |
+| `mirror_nmos_x1` | nmos, w 1 um, l 0.5 um, nf 4, ratio 1 | 4 um : 4 um |
+| `mirror_pmos_x1x2` | pmos, w 2 um, l 1 um, nf 4, ratios 1 and 2 | 8 um : 8 um : 16 um |
+
+All six are extracted with wire resistance (`parasitics = "rc"`), since a capacitance-only netlist
+cannot show a DC offset or ratio error.
+
+### Benches `pair_id`, `pair_cc` and `mirror`
+
+`benches/pair_id.sp` and `benches/pair_cc.sp` run both pairs of their pattern on ideal tail currents
+of 5 uA per um of total width (40 uA and 160 uA), with the drains held at vdd/2 and the gates at
+0.7 V plus and minus half of vid. They sweep vid from -25 to 25 mV in 0.05 mV steps with the solver's
+tolerances tightened (reltol 1e-7). `python -m sg13cells.measure.pair` finds, for each pair, the vid
+where the two drain currents are equal, interpolated between sweep points.
+
+`benches/mirror.sp` feeds each reference 5 uA per um of its width (20 uA and 40 uA). A unit-gain
+source holds every output at its reference's drain voltage, and zero-volt sources measure the
+currents. `python -m sg13cells.measure.mirror` divides each output current by the reference's.
+
+| figure | meaning |
+|---|---|
+| `offset_mv` | the greater \|balance vid\| of the two pairs, in mV; `offset_small_mv` and `offset_large_mv` each |
+| `ratio_err_pct` | the largest \|Iout / Iref - ratio\| / ratio over both mirrors' outputs, in %; also each mirror's and each output's ratio |
+
+The post scripts print no figure, and exit non-zero, on a missing or unreadable raw file, a missing
+or non-finite vector, drains or outputs more than 1 mV from where the bench must hold them, a sweep
+with no balance point or with more than one, and a zero reference current.
+
+### Results
+
+From `signoff run signoff/primitives.toml` on commit 800cdb3, 2026-12-22, signoff 1.6c, on the
+extracted netlists with wire resistance:
+
+| corner | pair_offset_id (mV) | pair_offset_cc (mV) | mirror_ratio (%) |
+|---|---|---|---|
+| tt | 0.0044 | 0.0305 | 0.0372 |
+| ss_wcs_hot | 0.0044 | 0.0311 | 0.0317 |
+| ss_bcs_hot | 0.0044 | 0.0311 | 0.0317 |
+| ff_bcs_cold | 0.0043 | 0.0301 | 0.0423 |
+| ff_bcs_hot | 0.0045 | 0.0315 | 0.0320 |
+| sf | 0.0043 | 0.0304 | 0.0374 |
+| fs | 0.0044 | 0.0305 | 0.0372 |
+
+All three rows are met at every corner (limits 0.2 mV, 0.2 mV and 1 %). The worst interdigitated pair
+is the small one and the worst common-centroid pair the large one, balanced at -0.0305 mV at tt, with
+GA below GB as described above. The worst mirror output is the pmos mirror's ratio-2 output
+(2.00074 at tt). The offsets barely move over the corners because they come from wire and contact
+resistance times fixed currents. Magic extracts that resistance at its typical sheet values, the same
+at every corner.
+
+More runs on the same commit, with `signoff sim signoff/primitives.toml BENCH`:
+
+| run | pair_id | pair_cc | mirror |
+|---|---|---|---|
+| `--at vdd=1.08,1.32`, all corners | 0.0043 .. 0.0046 mV | 0.0300 .. 0.0330 mV | 0.0317 .. 0.0423 % |
+| `--corner tt --samples 20`, small | sigma 3.1 mV, up to 12.5 mV | sigma 2.7 mV, up to 12.7 mV | sigma 2.3 %, up to 7.5 % |
+| `--corner tt --samples 20`, large | sigma 1.1 mV, up to 3.6 mV | sigma 1.3 mV, up to 4.1 mV | sigma 0.24 %, up to 0.95 % |
+
+The locked rows judge the systematic part only. Random mismatch is one to three orders of magnitude
+larger and falls as one over the square root of the gate area, so size a pair or a mirror from its
+random offset, not from these rows. The extracted devices carry no stress (LOD) parameters, so the
+simulations do not show what the dummies do for the end fingers.
+
+### Cross-checks
+
+`tests/test_pair_bench.py` runs both pair benches on the schematic netlists at tt, where the offset of
+every pair is under 1 uV. It then puts 10 ohm in series with one device's source of the small pair, and
+ties each bulk to its own source to keep the body effect out. At balance each device carries 20 uA, so
+the hand value is 0.200 mV, with the degenerated gate higher. The bench gave 0.2125 mV with the right
+sign on each side (the lower Vds of that device adds about 6 %), and the test allows 10 %. A servo
+deck run through spicelib (`tests/cases/pair_servo.sp`), which drives vid from the current difference
+at a gain of 1e7 V/A, found 0.21243 mV against the sweep's 0.21250 mV.
+
+`tests/test_mirror_bench.py` runs the mirror bench on the schematic netlists at tt and compares each
+output's ratio with its drawn W/L over the reference's: 1.00000, 1.00000 and 1.99999 against 1, 1
+and 2. With the small mirror's output redrawn to 6 and to 2 fingers, the bench read 1.50000 and 0.50000,
+each a 50 % error, against hand values of 1.5 and 0.5.
