@@ -28,11 +28,13 @@ SHOWCASE = {
     "chain6_inv2l": lambda: delay_chain.make(6, wn=0.3, wp=0.6, l=0.26, name="chain6_inv2l"),
     "chain3_buf2l": lambda: delay_chain.make(3, wn=0.3, wp=0.6, l=0.26, inverting=False, name="chain3_buf2l"),
 
-    # matched pairs, a small and a large one of each pattern
+    # matched pairs: a small and a large nmos pair of each pattern, and a small pmos one
     "pair_id_w1_nf4": lambda: pair_interdigitated.make("nmos", w=1.0, l=0.26, nf=4, name="pair_id_w1_nf4"),
     "pair_id_w2_nf8": lambda: pair_interdigitated.make("nmos", w=2.0, l=0.5, nf=8, name="pair_id_w2_nf8"),
     "pair_cc_w1_nf4": lambda: pair_common_centroid.make("nmos", w=1.0, l=0.26, nf=4, name="pair_cc_w1_nf4"),
     "pair_cc_w2_nf8": lambda: pair_common_centroid.make("nmos", w=2.0, l=0.5, nf=8, name="pair_cc_w2_nf8"),
+    "pair_id_pmos_w1_nf4": lambda: pair_interdigitated.make("pmos", w=1.0, l=0.26, nf=4, name="pair_id_pmos_w1_nf4"),
+    "pair_cc_pmos_w1_nf4": lambda: pair_common_centroid.make("pmos", w=1.0, l=0.26, nf=4, name="pair_cc_pmos_w1_nf4"),
 
     # mirrors: a small nmos 1:1, and a large pmos with outputs of 1 and 2 times the reference
     "mirror_nmos_x1": lambda: mirror.make("nmos", w=1.0, l=0.5, nf=4, ratios=(1,), name="mirror_nmos_x1"),

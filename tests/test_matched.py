@@ -8,7 +8,8 @@ from sg13cells.checks.ring import check_gds, is_ring_cell
 from sg13cells.primitives import matched, mirror, pair_common_centroid, pair_interdigitated
 from sg13cells.tech.layers import gds_number
 
-PAIRS = ["pair_id_w1_nf4", "pair_id_w2_nf8", "pair_cc_w1_nf4", "pair_cc_w2_nf8"]
+PAIRS = ["pair_id_w1_nf4", "pair_id_w2_nf8", "pair_cc_w1_nf4", "pair_cc_w2_nf8", "pair_id_pmos_w1_nf4",
+         "pair_cc_pmos_w1_nf4"]
 MIRRORS = {"mirror_nmos_x1": (1,), "mirror_pmos_x1x2": (1, 2)}
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
 

@@ -66,7 +66,7 @@ def test_parse_dut():
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["high", "low"])
-@pytest.mark.parametrize("pct", [0.99, 1.01])
+@pytest.mark.parametrize("pct", [0.99, 1.01, 1.00004])
 @pytest.mark.parametrize("ratio", [1, 2])
 def test_error_either_side_of_limit(ratio, pct, sign, tmp_path, capsys):
     raw = simulate(tmp_path, {"small": [(ratio, sign * pct, 0)]})

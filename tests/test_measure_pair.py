@@ -77,7 +77,7 @@ def test_balance_point_undecided(vid, difference):
 
 
 @pytest.mark.parametrize("pmos", [False, True], ids=["nmos", "pmos"])
-@pytest.mark.parametrize("vos_mv", [0.19, -0.19, 0.21, -0.21])
+@pytest.mark.parametrize("vos_mv", [0.19, -0.19, 0.21, -0.21, 0.20004, -0.20004])
 def test_offset_either_side_of_limit(vos_mv, pmos, tmp_path, capsys):
     raw = simulate(tmp_path, {"small": (*linear(vos_mv, pmos), 0.0)})
     figures, progress = figures_of(capsys, raw, "small")

@@ -23,6 +23,7 @@ HAND_MARGIN = 0.1
 
 # The solver is set to a few nV, and the schematic pairs are exactly symmetric.
 SCHEMATIC_ZERO = 1e-6
+DUTS = ["small", "large", "pmos"]
 
 
 def netlists(folder: Path, names) -> list[Path]:
@@ -32,7 +33,7 @@ def netlists(folder: Path, names) -> list[Path]:
 def run_bench(bench: str, cells: list[Path], folder: Path) -> dict:
     deck = sim.assemble((ROOT / "benches" / f"{bench}.sp").read_text(), sim.header(), cells)
     sim.run_ngspice(deck, folder)
-    return pair.read_pairs(folder / f"{bench}.raw", ["small", "large"])
+    return pair.read_pairs(folder / f"{bench}.raw", DUTS)
 
 
 def degenerated(folder: Path, device: str) -> Path:
@@ -48,12 +49,14 @@ def degenerated(folder: Path, device: str) -> Path:
     return cell
 
 
-@pytest.mark.parametrize("bench, cells", [("pair_id", ["pair_id_w1_nf4", "pair_id_w2_nf8"]),
-                                          ("pair_cc", ["pair_cc_w1_nf4", "pair_cc_w2_nf8"])])
+@pytest.mark.parametrize("bench, cells", [
+    ("pair_id", ["pair_id_w1_nf4", "pair_id_w2_nf8", "pair_id_pmos_w1_nf4"]),
+    ("pair_cc", ["pair_cc_w1_nf4", "pair_cc_w2_nf8", "pair_cc_pmos_w1_nf4"]),
+])
 def test_schematic_pairs_have_no_offset(bench, cells, tmp_path):
     print(f"{bench} bench, schematic, tt ...")
     vectors = run_bench(bench, netlists(tmp_path, cells), tmp_path / "run")
-    for name in ("small", "large"):
+    for name in DUTS:
         offset = pair.pair_offset(vectors, name)
         print(f"{bench} {name}: {offset * 1e3:+.6f} mV")
         assert abs(offset) < SCHEMATIC_ZERO
@@ -62,7 +65,7 @@ def test_schematic_pairs_have_no_offset(bench, cells, tmp_path):
 @pytest.mark.parametrize("device, sign", [("A", 1), ("B", -1)])
 def test_offset_of_a_source_resistor(device, sign, tmp_path):
     print(f"pair_id bench, {DEGENERATION:g} ohm in {device}'s source, schematic, tt ...")
-    cells = [degenerated(tmp_path, device), *netlists(tmp_path, ["pair_id_w2_nf8"])]
+    cells = [degenerated(tmp_path, device), *netlists(tmp_path, ["pair_id_w2_nf8", "pair_id_pmos_w1_nf4"])]
     vectors = run_bench("pair_id", cells, tmp_path / "run")
     offset = pair.pair_offset(vectors, "small")
     print(f"small: {offset * 1e3:+.4f} mV, hand {sign * HAND_OFFSET * 1e3:+.4f} mV")
@@ -73,8 +76,8 @@ def test_offset_of_a_source_resistor(device, sign, tmp_path):
 
 def test_sweep_agrees_with_servo(tmp_path):
     cell = degenerated(tmp_path, "A")
-    swept = pair.pair_offset(run_bench("pair_id", [cell, *netlists(tmp_path, ["pair_id_w2_nf8"])],
-                                       tmp_path / "sweep"), "small")
+    others = netlists(tmp_path, ["pair_id_w2_nf8", "pair_id_pmos_w1_nf4"])
+    swept = pair.pair_offset(run_bench("pair_id", [cell, *others], tmp_path / "sweep"), "small")
 
     print("servo through spicelib, 10 ohm in A's source, schematic, tt ...")
     deck = sim.assemble((CASES / "pair_servo.sp").read_text(), sim.header(), [cell])

@@ -160,7 +160,7 @@ def measure(path: Path, vdd: float, stages: int | None = None) -> dict[str, floa
     delays = stage_delays(time, traces, vdd)
     pct, worst = mismatch_pct(stage_groups(delays))
     return {
-        "stage_mismatch_pct": round(pct, 4),
+        "stage_mismatch_pct": float(f"{pct:.6g}"),
         "tpd_rise_ps": round(mean_delay(delays, 1) * 1e12, 3),
         "tpd_fall_ps": round(mean_delay(delays, -1) * 1e12, 3),
         "worst_stage": worst,

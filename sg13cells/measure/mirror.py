@@ -11,6 +11,8 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
+from .pair import significant
+
 NAME = re.compile(r"[a-z0-9_]+")
 DRAIN_TOLERANCE = 1e-3
 
@@ -152,15 +154,15 @@ def measure(path: Path, duts: dict[str, list[float]]) -> dict[str, float]:
     for name, ratios in duts.items():
         found = worst_points(vectors, name, ratios)
         for item in found:
-            figures[f"ratio_{name}_out{item.output}"] = round(item.ratio, 5)
+            figures[f"ratio_{name}_out{item.output}"] = significant(item.ratio)
         largest = max(found, key=lambda item: item.pct)
-        figures[f"ratio_err_{name}_pct"] = round(largest.pct, 4)
+        figures[f"ratio_err_{name}_pct"] = significant(largest.pct)
         if worst is None or largest.pct > worst.pct:
             worst_name, worst = name, largest
 
     print(f"mirror: worst {worst_name} out{worst.output}, ratio {worst.ratio:.5f} against "
           f"{duts[worst_name][worst.output - 1]:g} at point {worst.point}")
-    figures["ratio_err_pct"] = round(worst.pct, 4)
+    figures["ratio_err_pct"] = significant(worst.pct)
     return figures
 
 

@@ -112,6 +112,11 @@ def pair_offset(vectors: dict[str, np.ndarray], name: str) -> float:
         raise PairError(f"{name}: {error}") from error
 
 
+def significant(value: float) -> float:
+    # keep six digits, so that a figure a hair past its limit is not rounded back onto it
+    return float(f"{value:.6g}")
+
+
 def measure(path: Path, duts) -> dict[str, float]:
     names = dut_names(duts)
     vectors = read_pairs(path, names)
@@ -124,8 +129,8 @@ def measure(path: Path, duts) -> dict[str, float]:
     balances = ", ".join(f"{name} at {offsets[name] * 1e3:+.4f} mV" for name in names)
     print(f"pair: balanced {balances}; worst {worst}")
 
-    figures = {f"offset_{name}_mv": round(abs(offsets[name]) * 1e3, 4) for name in names}
-    figures["offset_mv"] = round(abs(offsets[worst]) * 1e3, 4)
+    figures = {f"offset_{name}_mv": significant(abs(offsets[name]) * 1e3) for name in names}
+    figures["offset_mv"] = significant(abs(offsets[worst]) * 1e3)
     return figures
 
 

@@ -199,17 +199,20 @@ have that bar.
 | `pair_id_w2_nf8` | interdigitated nmos, w 2 um, l 0.5 um, nf 8 | 2 x 16 um |
 | `pair_cc_w1_nf4` | common-centroid nmos, w 1 um, l 0.26 um, nf 4 | 2 x 4 um |
 | `pair_cc_w2_nf8` | common-centroid nmos, w 2 um, l 0.5 um, nf 8 | 2 x 16 um |
+| `pair_id_pmos_w1_nf4` | interdigitated pmos, w 1 um, l 0.26 um, nf 4 | 2 x 4 um |
+| `pair_cc_pmos_w1_nf4` | common-centroid pmos, w 1 um, l 0.26 um, nf 4 | 2 x 4 um |
 | `mirror_nmos_x1` | nmos, w 1 um, l 0.5 um, nf 4, ratio 1 | 4 um : 4 um |
 | `mirror_pmos_x1x2` | pmos, w 2 um, l 1 um, nf 4, ratios 1 and 2 | 8 um : 8 um : 16 um |
 
-All six are extracted with wire resistance (`parasitics = "rc"`), since a capacitance-only netlist
+All eight are extracted with wire resistance (`parasitics = "rc"`), since a capacitance-only netlist
 cannot show a DC offset or ratio error.
 
 ### Benches `pair_id`, `pair_cc` and `mirror`
 
-`benches/pair_id.sp` and `benches/pair_cc.sp` run both pairs of their pattern on ideal tail currents
-of 5 uA per um of total width (40 uA and 160 uA), with the drains held at vdd/2 and the gates at
-0.7 V plus and minus half of vid. They sweep vid from -25 to 25 mV in 0.05 mV steps with the solver's
+`benches/pair_id.sp` and `benches/pair_cc.sp` run the three pairs of their pattern on ideal tail
+currents of 5 uA per um of total width (40 uA, 160 uA and 40 uA), with the drains held at vdd/2. The
+gates sit at plus and minus half of vid about a common mode of 0.7 V, or 0.7 V below vdd for the pmos
+pair. They sweep vid from -25 to 25 mV in 0.05 mV steps with the solver's
 tolerances tightened (reltol 1e-7). `python -m sg13cells.measure.pair` finds, for each pair, the vid
 where the two drain currents are equal, interpolated between sweep points.
 
@@ -219,7 +222,7 @@ currents. `python -m sg13cells.measure.mirror` divides each output current by th
 
 | figure | meaning |
 |---|---|
-| `offset_mv` | the greater \|balance vid\| of the two pairs, in mV; `offset_small_mv` and `offset_large_mv` each |
+| `offset_mv` | the greatest \|balance vid\| of the three pairs, in mV; `offset_small_mv`, `offset_large_mv` and `offset_pmos_mv` each |
 | `ratio_err_pct` | the largest \|Iout / Iref - ratio\| / ratio over both mirrors' outputs, in %; also each mirror's and each output's ratio |
 
 The post scripts print no figure, and exit non-zero, on a missing or unreadable raw file, a missing
@@ -236,19 +239,22 @@ extracted netlists with wire resistance:
 | tt | 0.0044 | 0.0305 | 0.0372 |
 | ss_wcs_hot | 0.0044 | 0.0311 | 0.0317 |
 | ss_bcs_hot | 0.0044 | 0.0311 | 0.0317 |
-| ff_bcs_cold | 0.0043 | 0.0301 | 0.0423 |
+| ff_bcs_cold | 0.0044 | 0.0301 | 0.0423 |
 | ff_bcs_hot | 0.0045 | 0.0315 | 0.0320 |
-| sf | 0.0043 | 0.0304 | 0.0374 |
+| sf | 0.0044 | 0.0304 | 0.0374 |
 | fs | 0.0044 | 0.0305 | 0.0372 |
 
-All three rows are met at every corner (limits 0.2 mV, 0.2 mV and 1 %). The worst interdigitated pair
-is the small one and the worst common-centroid pair the large one, balanced at -0.0305 mV at tt, with
-GA below GB as described above. The worst mirror output is the pmos mirror's ratio-2 output
+All three rows are met at every corner (limits 0.2 mV, 0.2 mV and 1 %). The interdigitated pairs
+are within 0.0045 mV, the small nmos and the pmos pair being the worst. The worst common-centroid
+pair is the large one, balanced at -0.0305 mV at tt with GA below GB, as described above. The small
+nmos and pmos ones balance at -0.0127 and +0.0132 mV. The pmos sign is the other way because a pmos
+draws more current with its gate lower. The worst mirror output is the pmos mirror's ratio-2 output
 (2.00074 at tt). The offsets barely move over the corners because they come from wire and contact
 resistance times fixed currents. Magic extracts that resistance at its typical sheet values, the same
 at every corner.
 
-More runs on the same commit, with `signoff sim signoff/primitives.toml BENCH`:
+More runs, with `signoff sim signoff/primitives.toml BENCH` on commit 800cdb3, which had the two
+nmos pairs of each pattern but not yet the pmos ones:
 
 | run | pair_id | pair_cc | mirror |
 |---|---|---|---|
