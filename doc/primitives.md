@@ -165,8 +165,12 @@ Any other `nf` raises a ValueError naming `nf`.
 | VSS or VDD | the ring, which is also the devices' bulk |
 
 Every port is labelled at the centre of its wire. Connect the tail at the centre of the source bar,
-where S is labelled, because the bar's resistance times the tail current appears as offset when the
-current leaves at one end. The interdigitated row is mirror-symmetric with A and B exchanged, so its
+where S is labelled. A tail taken from one end turns the bar's resistance into a gradient along the
+row, which the common-centroid order cancels to first order and the interdigitated order does not.
+For the large showcase pairs (an 18.6 um bar of 0.3 um Metal1 at 0.11 ohm/sq, 160 uA) a hand estimate
+of the bar alone puts the mean source potentials of A and B 60 uV apart in the interdigitated pair
+with the tail at one end, and none with it at the centre. The common-centroid pair sees 15 uV either
+way. The gate needs about 1.2 times that, since the body effect adds to the source's own share. The interdigitated row is mirror-symmetric with A and B exchanged, so its
 sources see the same wiring. In the common-centroid row A holds both end units, whose outer source
 columns carry one finger's current instead of two, so A's sources sit slightly lower and its gate
 needs a little less voltage at balance.
@@ -253,14 +257,14 @@ draws more current with its gate lower. The worst mirror output is the pmos mirr
 resistance times fixed currents. Magic extracts that resistance at its typical sheet values, the same
 at every corner.
 
-More runs, with `signoff sim signoff/primitives.toml BENCH` on commit 800cdb3, which had the two
-nmos pairs of each pattern but not yet the pmos ones:
+More runs on commit f49d235, with `signoff sim signoff/primitives.toml BENCH`:
 
 | run | pair_id | pair_cc | mirror |
 |---|---|---|---|
-| `--at vdd=1.08,1.32`, all corners | 0.0043 .. 0.0046 mV | 0.0300 .. 0.0330 mV | 0.0317 .. 0.0423 % |
-| `--corner tt --samples 20`, small | sigma 3.1 mV, up to 12.5 mV | sigma 2.7 mV, up to 12.7 mV | sigma 2.3 %, up to 7.5 % |
+| `--at vdd=1.08,1.32`, all corners | 0.0044 .. 0.0046 mV | 0.0300 .. 0.0330 mV | 0.0317 .. 0.0423 % |
+| `--corner tt --samples 20`, small nmos | sigma 3.1 mV, up to 12.5 mV | sigma 2.7 mV, up to 12.7 mV | sigma 2.3 %, up to 7.5 % |
 | `--corner tt --samples 20`, large | sigma 1.1 mV, up to 3.6 mV | sigma 1.3 mV, up to 4.1 mV | sigma 0.24 %, up to 0.95 % |
+| `--corner tt --samples 20`, small pmos | sigma 1.8 mV, up to 6.4 mV | sigma 2.0 mV, up to 6.3 mV | |
 
 The locked rows judge the systematic part only. Random mismatch is one to three orders of magnitude
 larger and falls as one over the square root of the gate area, so size a pair or a mirror from its
