@@ -165,7 +165,7 @@ def two_crossings(tmp_path, raw_file):
     (truncated, "cannot read the vectors"),
     (not_a_number, "non-finite values"),
     (without_drain_current, "no vector i(vdb_small)"),
-    (unnamed_pair, "pairs large are in the raw file but not named"),
+    (unnamed_pair, "i(vda_large) in the raw file but not named"),
     (drains_apart, "drains up to 1.5000 mV apart"),
     (no_crossing, "no balance point"),
     (two_crossings, "2 balance points"),

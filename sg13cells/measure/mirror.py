@@ -9,15 +9,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
-from .pair import significant
+from .vectors import VectorError, read as read_vectors, significant
 
 NAME = re.compile(r"[a-z0-9_]+")
 DRAIN_TOLERANCE = 1e-3
 
 
-class MirrorError(Exception):
+class MirrorError(VectorError):
     """The raw file cannot decide the ratio of a mirror."""
 
 
@@ -74,50 +73,8 @@ def mirror_vectors(name: str, outputs: int) -> list[str]:
 
 def read_mirrors(path: Path, duts: dict[str, list[float]]) -> dict[str, np.ndarray]:
     """Vectors of the named mirrors in the bench's raw file, by lower-case name."""
-    if not path.is_file():
-        raise MirrorError(f"{path}: no such raw file")
-
-    # read the header
-    # Catch every exception here, since spicelib raises assorted types on a garbled or truncated file.
-    try:
-        raw = RawRead(path, verbose=False)
-        names = raw.get_trace_names()
-    except Exception as error:
-        raise MirrorError(f"{path}: not a readable raw file ({type(error).__name__}: {error})") from error
-
-    # An op plot has no scale of its own: ngspice writes its first node voltage ahead of the listed
-    # vectors, twice if that node is listed too, and RawRead cannot read a file with a name repeated.
-    repeated = sorted(name for name, times in Counter(name.lower() for name in names).items() if times > 1)
-    if repeated:
-        raise MirrorError(f"{path}: vector {', '.join(repeated)} written twice; write the op plot without a "
-                          f"vector list, or sweep one point with dc")
-    stored = {name.lower(): name for name in names}
-
-    # check that every output is there and no other
     wanted = [vector for name, ratios in duts.items() for vector in mirror_vectors(name, len(ratios))]
-    missing = [vector for vector in wanted if vector not in stored]
-    if missing:
-        raise MirrorError(f"{path}: no vector {', '.join(missing)} among {', '.join(sorted(stored)) or 'nothing'}")
-    others = sorted(vector for vector in stored if re.fullmatch(r"i\(v(ref|out\d+)_.+\)", vector)
-                    and vector not in wanted)
-    if others:
-        raise MirrorError(f"{path}: {', '.join(others)} in the raw file but not named with --dut")
-
-    # read the vectors
-    try:
-        vectors = {vector: np.asarray(raw.get_trace(stored[vector]).get_wave(), dtype=float) for vector in wanted}
-    except Exception as error:
-        raise MirrorError(f"{path}: cannot read the vectors ({type(error).__name__}: {error})") from error
-
-    # reject garbled data
-    lengths = {len(values) for values in vectors.values()}
-    if len(lengths) != 1:
-        raise MirrorError(f"{path}: vectors differ in length ({', '.join(str(n) for n in sorted(lengths))} points)")
-    if lengths.pop() < 1:
-        raise MirrorError(f"{path}: the vectors hold no points")
-    if not all(np.all(np.isfinite(values)) for values in vectors.values()):
-        raise MirrorError(f"{path}: vectors hold non-finite values")
-    return vectors
+    return read_vectors(path, wanted, foreign=r"i\(v(ref|out\d+)_.+\)")
 
 
 def worst_points(vectors: dict[str, np.ndarray], name: str, ratios: list[float]) -> list[OutputRatio]:
@@ -176,7 +133,7 @@ def main(argv=None) -> int:
 
     try:
         figures = measure(args.raw, parse_duts(args.dut))
-    except MirrorError as error:
+    except VectorError as error:
         print(f"mirror: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -6,13 +6,14 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
+
+from .vectors import VectorError, read as read_vectors, significant
 
 NAME = re.compile(r"[a-z0-9_]+")
 DRAIN_TOLERANCE = 1e-3
 
 
-class PairError(Exception):
+class PairError(VectorError):
     """The raw file cannot decide the offset of a pair."""
 
 
@@ -33,43 +34,9 @@ def dut_names(duts) -> list[str]:
 
 
 def read_pairs(path: Path, names: list[str]) -> dict[str, np.ndarray]:
-    """Vectors of the named pairs in the bench's raw file, by lower-case name."""
-    if not path.is_file():
-        raise PairError(f"{path}: no such raw file")
-
-    # read the header
-    # Catch every exception here, since spicelib raises assorted types on a garbled or truncated file.
-    try:
-        raw = RawRead(path, verbose=False)
-        stored = {name.lower(): name for name in raw.get_trace_names()}
-    except Exception as error:
-        raise PairError(f"{path}: not a readable raw file ({type(error).__name__}: {error})") from error
-
-    # check that every pair is there and no other
+    """Vectors of the named pairs in the bench's raw file, by lower-case name; a sweep needs two points."""
     wanted = [vector for name in names for vector in pair_vectors(name)]
-    missing = [vector for vector in wanted if vector not in stored]
-    if missing:
-        raise PairError(f"{path}: no vector {', '.join(missing)} among {', '.join(sorted(stored)) or 'nothing'}")
-    others = sorted(match[1] for vector in stored if (match := re.fullmatch(r"i\(vda_(.+)\)", vector))
-                    and match[1] not in names)
-    if others:
-        raise PairError(f"{path}: pairs {', '.join(others)} are in the raw file but not named with --dut")
-
-    # read the vectors
-    try:
-        vectors = {vector: np.asarray(raw.get_trace(stored[vector]).get_wave(), dtype=float) for vector in wanted}
-    except Exception as error:
-        raise PairError(f"{path}: cannot read the vectors ({type(error).__name__}: {error})") from error
-
-    # reject garbled data
-    lengths = {len(values) for values in vectors.values()}
-    if len(lengths) != 1:
-        raise PairError(f"{path}: vectors differ in length ({', '.join(str(n) for n in sorted(lengths))} points)")
-    if lengths.pop() < 2:
-        raise PairError(f"{path}: a sweep needs at least 2 points")
-    if not all(np.all(np.isfinite(values)) for values in vectors.values()):
-        raise PairError(f"{path}: vectors hold non-finite values")
-    return vectors
+    return read_vectors(path, wanted, foreign=r"i\(vda_.+\)", least=2)
 
 
 def balance_point(vid, difference) -> float:
@@ -112,19 +79,14 @@ def pair_offset(vectors: dict[str, np.ndarray], name: str) -> float:
         raise PairError(f"{name}: {error}") from error
 
 
-def significant(value: float) -> float:
-    # keep six digits, so that a figure a hair past its limit is not rounded back onto it
-    return float(f"{value:.6g}")
-
-
 def measure(path: Path, duts) -> dict[str, float]:
     names = dut_names(duts)
-    vectors = read_pairs(path, names)
-    points = len(vectors[f"v(ga_{names[0]})"])
+    traces = read_pairs(path, names)
+    points = len(traces[f"v(ga_{names[0]})"])
     print(f"pair: {path.name}: pairs {', '.join(names)}; sweep points {points}")
 
     # find each balance point
-    offsets = {name: pair_offset(vectors, name) for name in names}
+    offsets = {name: pair_offset(traces, name) for name in names}
     worst = max(names, key=lambda name: abs(offsets[name]))
     balances = ", ".join(f"{name} at {offsets[name] * 1e3:+.4f} mV" for name in names)
     print(f"pair: balanced {balances}; worst {worst}")
@@ -144,7 +106,7 @@ def main(argv=None) -> int:
 
     try:
         figures = measure(args.raw, args.dut)
-    except PairError as error:
+    except VectorError as error:
         print(f"pair: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

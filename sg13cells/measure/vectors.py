@@ -1,0 +1,64 @@
+"""Bench raw-file vectors"""
+
+import re
+from collections import Counter
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+
+class VectorError(Exception):
+    """The raw file does not hold the vectors a measurement needs."""
+
+
+def significant(value: float) -> float:
+    # keep six digits, so that a figure a hair past its limit is not rounded back onto it
+    return float(f"{value:.6g}")
+
+
+def read(path: Path, wanted: list[str], foreign: str, least: int = 1) -> dict[str, np.ndarray]:
+    """The wanted vectors by lower-case name, each finite and of one length of at least least points. Any
+    other stored vector that fully matches the pattern foreign is an error, as a dut the caller did not name."""
+    if not path.is_file():
+        raise VectorError(f"{path}: no such raw file")
+
+    # read the header
+    # Catch every exception here, since spicelib raises assorted types on a garbled or truncated file.
+    try:
+        raw = RawRead(path, verbose=False)
+        names = raw.get_trace_names()
+    except Exception as error:
+        raise VectorError(f"{path}: not a readable raw file ({type(error).__name__}: {error})") from error
+
+    # An op plot has no scale of its own: ngspice writes its first node voltage ahead of the listed
+    # vectors, twice if that node is listed too, and RawRead cannot read a file with a name repeated.
+    repeated = sorted(name for name, times in Counter(name.lower() for name in names).items() if times > 1)
+    if repeated:
+        raise VectorError(f"{path}: vector {', '.join(repeated)} written twice; write the op plot without a "
+                          f"vector list, or sweep one point with dc")
+    stored = {name.lower(): name for name in names}
+
+    # check that every wanted vector is there and no foreign one
+    missing = [vector for vector in wanted if vector not in stored]
+    if missing:
+        raise VectorError(f"{path}: no vector {', '.join(missing)} among {', '.join(sorted(stored)) or 'nothing'}")
+    others = sorted(vector for vector in stored if re.fullmatch(foreign, vector) and vector not in wanted)
+    if others:
+        raise VectorError(f"{path}: {', '.join(others)} in the raw file but not named with --dut")
+
+    # read the vectors
+    try:
+        vectors = {vector: np.asarray(raw.get_trace(stored[vector]).get_wave(), dtype=float) for vector in wanted}
+    except Exception as error:
+        raise VectorError(f"{path}: cannot read the vectors ({type(error).__name__}: {error})") from error
+
+    # reject garbled data
+    lengths = {len(values) for values in vectors.values()}
+    if len(lengths) != 1:
+        raise VectorError(f"{path}: vectors differ in length ({', '.join(str(n) for n in sorted(lengths))} points)")
+    if lengths.pop() < least:
+        raise VectorError(f"{path}: the vectors hold fewer than {least} points")
+    if not all(np.all(np.isfinite(values)) for values in vectors.values()):
+        raise VectorError(f"{path}: vectors hold non-finite values")
+    return vectors
