@@ -54,15 +54,17 @@ Taken on this machine on 2026-12-22 (`nproc` gives 8; the budgets assume 2 cores
 
 | step | wall time | budget | run |
 |---|---|---|---|
-| `.ci/run`, clean clone, empty HOME, venv included | 1 min 30 s | 50 min | commit 686984d |
+| `.ci/run`, clean clone, empty HOME, venv included | 1 min 21 s | 50 min | commit 0001c50 |
 | `make venv` from nothing | 29.8 s | | commit 25b64cf |
-| `make gds`, 12 cells | 1.5 s | 60 s | commit 686984d |
-| pytest, 281 tests (inside that `.ci/run`) | 27 s | 5 min | commit 686984d |
-| `signoff run signoff/primitives.toml` | 25.9 s | 10 min | commit 686984d |
+| `make gds`, 20 cells | 1.35 s | 60 s | commit 8abdedd |
+| pytest, 430 tests (inside that `.ci/run`) | 29 s | 5 min | commit 0001c50 |
+| `signoff run signoff/primitives.toml` | 21.5 s | 10 min | commit f49d235 |
 
-The signoff run (signoff 1.6c, ended 2026-12-22T16:55Z) spent 14 s on the `ring_gap` fault and 11 s on
-the `chain` bench at 7 corners. Its verdict was SIGNOFF OPEN: drc 12/12, lvs 24/24, pex 12/12, rebuilt
-12/12, faults 1/1 and lock passed, `stage_delay_match` was met, and 4 rows had no bench yet.
+In the `.ci/run` of commit 0001c50 (signoff 1.6c) the signoff run spent 10 s on the faults
+`ring_gap` and `mirror_m1_spacing` and 10 s on the benches `chain`, `pair_id`, `pair_cc` and `mirror`
+at 7 corners. Its verdict was SIGNOFF OPEN: drc 20/20, lvs 40/40, pex 20/20, rebuilt 20/20 and faults
+2/2 passed, `stage_delay_match`, `pair_offset_id`, `pair_offset_cc` and `mirror_ratio` were met, and
+`cap_ratio` had no bench yet. Lock is N/A in a clone with no `../shared` beside it.
 
 ## Where things are
 

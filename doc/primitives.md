@@ -235,8 +235,8 @@ with no balance point or with more than one, and a zero reference current.
 
 ### Results
 
-From `signoff run signoff/primitives.toml` on commit 800cdb3, 2026-12-22, signoff 1.6c, on the
-extracted netlists with wire resistance:
+From `signoff run signoff/primitives.toml` by `.ci/run` on a clean clone of commit 0001c50,
+2026-12-22, signoff 1.6c, on the extracted netlists with wire resistance, rounded to four decimals:
 
 | corner | pair_offset_id (mV) | pair_offset_cc (mV) | mirror_ratio (%) |
 |---|---|---|---|
