@@ -5,7 +5,6 @@ import pytest
 
 from sg13cells.primitives import inverter
 from sg13cells.tech import grids
-from sg13cells.tech import rules as r
 from sg13cells.tech.templates import (BASE_PITCH, mos_geometry, mos_pins, mos_shapes, mos_template, tie_shapes,
                                       via_shapes)
 

@@ -13,7 +13,7 @@ from ..tech.templates import COLUMN_M1_GAP_SIDE, COLUMN_M1_RAIL_SIDE, COLUMN_M1_
     mos_netlist_line, mos_template, via_template
 from . import rings
 from .cell import Cell
-from .cmos import GAP, GATE_PAD_HALF, gate_bar
+from .cmos import GAP, gate_bar
 
 # A unit is two fingers about one drain (S D S). Each end of the row holds one dummy finger with its gate
 # and both sides on the source net, which LVS drops as a shorted device.
