@@ -1,6 +1,6 @@
 """Showcase cells of the library"""
 
-from .primitives import delay_chain, inverter, mirror, mos, nand2, nor2, ntap_ring, pair_common_centroid, \
+from .primitives import cmim_array, delay_chain, inverter, mirror, mos, nand2, nor2, ntap_ring, pair_common_centroid, \
     pair_interdigitated, ptap_ring
 
 SHOWCASE = {
@@ -39,6 +39,10 @@ SHOWCASE = {
     # mirrors: a small nmos 1:1, and a large pmos with outputs of 1 and 2 times the reference
     "mirror_nmos_x1": lambda: mirror.make("nmos", w=1.0, l=0.5, nf=4, ratios=(1,), name="mirror_nmos_x1"),
     "mirror_pmos_x1x2": lambda: mirror.make("pmos", w=2.0, l=1.0, nf=4, ratios=(1, 2), name="mirror_pmos_x1x2"),
+
+    # MIM arrays: a 1:1 pair of 5 um units, and uwb_pg's C_o : C_d as 5 and 4 units of about 100 fF
+    "cmim_1to1_w5": lambda: cmim_array.make(w=5.0, l=5.0, units=(2, 2), name="cmim_1to1_w5"),
+    "cmim_co_cd": lambda: cmim_array.make(w=8.1, l=8.1, units=(5, 4), name="cmim_co_cd"),
 }
 
 

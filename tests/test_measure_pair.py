@@ -23,7 +23,7 @@ def linear(vos_mv: float, pmos: bool = False) -> tuple[str, str]:
     return (f"-{less}", f"-{more}") if pmos else (more, less)
 
 
-def simulate(folder: Path, pairs: dict, sweep: str = SWEEP, drop: str = "") -> Path:
+def simulate(folder: Path, pairs: dict, sweep: str = SWEEP, drop: str = "", analysis: str = "") -> Path:
     """Sweep ideal pairs {name: (ia, ib, drains apart in V)} on one input and return the raw file."""
     lines, vectors = ["pair bench", "vin in 0 0.6"], []
     for name, (ia, ib, apart) in pairs.items():
@@ -34,7 +34,8 @@ def simulate(folder: Path, pairs: dict, sweep: str = SWEEP, drop: str = "") -> P
                   f"bdb_{name} 0 db_{name} i={ib.replace('vid', vid)}"]
         vectors += [f"v(ga_{name}) v(gb_{name}) v(da_{name}) v(db_{name}) i(vda_{name}) i(vdb_{name})"]
     written = " ".join(vectors).replace(drop, "")
-    lines += [".control", "set num_threads=1", f"dc vin {sweep}", f"write pair.raw {written}", ".endc", ".end"]
+    lines += [".control", "set num_threads=1", analysis or f"dc vin {sweep}", f"write pair.raw {written}", ".endc",
+              ".end"]
 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "pair.sp").write_text("\n".join(lines) + "\n")
@@ -155,6 +156,10 @@ def no_crossing(tmp_path, raw_file):
     return simulate(tmp_path, {"small": (*linear(8), 0.0)})
 
 
+def ac_sweep(tmp_path, raw_file):
+    return simulate(tmp_path, {"small": (*linear(0.1), 0.0)}, analysis="ac lin 3 1k 3k")
+
+
 def two_crossings(tmp_path, raw_file):
     return simulate(tmp_path, {"small": ("(50e-6 + vid * vid - 4e-6)", "50e-6", 0.0)})
 
@@ -169,6 +174,7 @@ def two_crossings(tmp_path, raw_file):
     (drains_apart, "drains up to 1.5000 mV apart"),
     (no_crossing, "no balance point"),
     (two_crossings, "2 balance points"),
+    (ac_sweep, "not those of a dc or op analysis"),
 ], ids=lambda item: getattr(item, "__name__", None))
 def test_undecided_offset_fails(make, reason, tmp_path, raw_file):
     run = measure(make(tmp_path, raw_file), "small")

@@ -17,9 +17,10 @@ def significant(value: float) -> float:
     return float(f"{value:.6g}")
 
 
-def read(path: Path, wanted: list[str], foreign: str, least: int = 1) -> dict[str, np.ndarray]:
-    """The wanted vectors by lower-case name, each finite and of one length of at least least points. Any
-    other stored vector that fully matches the pattern foreign is an error, as a dut the caller did not name."""
+def read(path: Path, wanted: list[str], foreign: str, least: int = 1, ac: bool = False) -> dict[str, np.ndarray]:
+    """The wanted vectors by lower-case name, each finite and of one length of at least least points; complex
+    from an ac analysis when ac is set, else real. Any other stored vector that fully matches the pattern
+    foreign is an error, as a dut the caller did not name."""
     if not path.is_file():
         raise VectorError(f"{path}: no such raw file")
 
@@ -28,8 +29,15 @@ def read(path: Path, wanted: list[str], foreign: str, least: int = 1) -> dict[st
     try:
         raw = RawRead(path, verbose=False)
         names = raw.get_trace_names()
+        flags = raw.flags
     except Exception as error:
         raise VectorError(f"{path}: not a readable raw file ({type(error).__name__}: {error})") from error
+
+    # check the kind of analysis, since a cast to float would keep only the real part of ac vectors
+    if ac != ("complex" in flags):
+        found = "complex vectors of an ac analysis" if "complex" in flags else "real vectors"
+        raise VectorError(f"{path}: {found} (flags {' '.join(flags) or 'none'}), not those of "
+                          f"{'an ac analysis' if ac else 'a dc or op analysis'}")
 
     # An op plot has no scale of its own: ngspice writes its first node voltage ahead of the listed
     # vectors, twice if that node is listed too, and RawRead cannot read a file with a name repeated.
@@ -49,7 +57,8 @@ def read(path: Path, wanted: list[str], foreign: str, least: int = 1) -> dict[st
 
     # read the vectors
     try:
-        vectors = {vector: np.asarray(raw.get_trace(stored[vector]).get_wave(), dtype=float) for vector in wanted}
+        kind = complex if ac else float
+        vectors = {vector: np.asarray(raw.get_trace(stored[vector]).get_wave(), dtype=kind) for vector in wanted}
     except Exception as error:
         raise VectorError(f"{path}: cannot read the vectors ({type(error).__name__}: {error})") from error
 

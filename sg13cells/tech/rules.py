@@ -68,6 +68,32 @@ Vn_b = 0.22           # min Via(n) space
 Vn_c = 0.005          # min Metal(n) enclosure of Via(n)
 Vn_c1 = 0.05          # min Metal(n) endcap enclosure of Via(n)
 
+# TopVia1 (5.21), TopMetal1 (5.22), TopVia2 (5.24), TopMetal2 (5.25)
+TV1_a = 0.42          # min and max TopVia1 width
+TV1_b = 0.42          # min TopVia1 space
+TV1_c = 0.10          # min Metal5 enclosure of TopVia1
+TV1_d = 0.42          # min TopMetal1 enclosure of TopVia1
+TM1_a = 1.64          # min TopMetal1 width
+TM1_b = 1.64          # min TopMetal1 space or notch
+TV2_a = 0.90          # min and max TopVia2 width
+TV2_b = 1.06          # min TopVia2 space
+TV2_c = 0.50          # min TopMetal1 enclosure of TopVia2
+TV2_d = 0.50          # min TopMetal2 enclosure of TopVia2
+TM2_a = 2.00          # min TopMetal2 width
+TM2_b = 2.00          # min TopMetal2 space or notch
+
+# MIM (6.11)
+Mim_a = 1.14          # min MIM width
+Mim_b = 0.60          # min MIM space
+Mim_c = 0.60          # min Metal5 enclosure of MIM
+Mim_d = 0.36          # min MIM enclosure of Vmim (the deck's TopVia1 on MIM)
+Mim_e = 0.60          # min TopMetal1 space to MIM
+Mim_f = 1.30          # min MIM area per device (um2)
+Mim_g = 5625.0        # max MIM area per device (um2)
+
+# Space the Vmim cuts as the kit's cmim PCell does, because the deck holds no Vmim space rule.
+VMIM_SPACE = 0.84
+
 # Latch-up (7.2)
 LU_a = 20.0           # max space from P+Activ in NWell to an NWell tie
 LU_b = 20.0           # max space from N+Activ in PWell to a substrate tie
@@ -94,5 +120,5 @@ IN_DECK_MESSAGE = {"Mn_c1": "M2.c1"}
 def rule_names() -> list[str]:
     """Names of the rule values above that the kit's rule table also holds."""
     return [name for name, value in globals().items()
-            if name[:1].isalpha() and "_" in name and name[0] != "_" and not name.startswith("MOS_")
+            if name[:1].isalpha() and "_" in name and name[0] != "_" and not name.startswith(("MOS_", "VMIM_"))
             and isinstance(value, float) and name != "GRID"]

@@ -322,3 +322,79 @@ def via_template(level: int) -> UserDefinedTemplate:
             pins={}, transform=transform, params=params or {})
 
     return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=f"via{level}")
+
+
+# Keep the top plate 60 nm inside the MIM, and every Vmim inside the top plate by TV1.d.
+CMIM_TOP_INSET = 60
+CMIM_VIA_MARGIN = max(nm(r.Mim_d), CMIM_TOP_INSET + nm(r.TV1_d))
+CMIM_MIN_SIDE = max(nm(r.Mim_a), nm(r.TM1_a) + 2 * CMIM_TOP_INSET, nm(r.TV1_a) + 2 * CMIM_VIA_MARGIN)
+
+
+def cmim_size(w: float, l: float) -> tuple[int, int]:
+    """Checked MIM size of one unit in nm; w and l in um. Bad sizes raise ValueError naming them."""
+    sizes = []
+    for name, value in (("w", w), ("l", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"{name} = {value!r}: a MIM side is a number of um")
+        side = _grid_check(name, value)
+        if side < CMIM_MIN_SIDE:
+            raise ValueError(f"{name} = {value} um: a unit needs at least {CMIM_MIN_SIDE / 1000} um for its top plate "
+                             f"and Vmim")
+        sizes.append(side)
+    area = sizes[0] * sizes[1] / 1e6
+    if not r.Mim_f <= area <= r.Mim_g:
+        raise ValueError(f"w x l = {area:g} um2 is outside MIM.f .. MIM.g ({r.Mim_f} .. {r.Mim_g} um2)")
+    return sizes[0], sizes[1]
+
+
+def cmim_vias(side: int) -> list[int]:
+    """Lower edges of the Vmim cuts along one side, centred on the 5 nm grid."""
+    cut, pitch = nm(r.TV1_a), nm(r.TV1_a) + nm(r.VMIM_SPACE)
+    count = (side - 2 * CMIM_VIA_MARGIN - cut) // pitch + 1
+    span = (count - 1) * pitch + cut
+    first = 5 * ((side - span) // 10)
+    return [first + k * pitch for k in range(count)]
+
+
+def cmim_shapes(w: int, l: int) -> dict:
+    """One MIM unit over [0, w] x [0, l] (nm): Metal5 bottom plate, MIM, Vmim array, TopMetal1 top plate."""
+    e, inset, cut = nm(r.Mim_c), CMIM_TOP_INSET, nm(r.TV1_a)
+    shapes = {
+        "mim": _rect([[0, 0], [w, l]], "MIM"),
+        "bottom": _rect([[-e, -e], [w + e, l + e]], "Metal5"),
+        "top": _rect([[inset, inset], [w - inset, l - inset]], "TopMetal1"),
+    }
+    for i, x in enumerate(cmim_vias(w)):
+        for j, y in enumerate(cmim_vias(l)):
+            shapes[f"vmim{i}_{j}"] = _rect([[x, y], [x + cut, y + cut]], "Vmim")
+    return shapes
+
+
+def cmim_template() -> UserDefinedTemplate:
+    """Template of one cap_cmim unit. Parameters: w, l (um, the MIM's sides). Pins PLUS (top), MINUS (bottom)."""
+
+    def pins(params):
+        w, l = cmim_size(params["w"], params["l"])
+        e, inset = nm(r.Mim_c), CMIM_TOP_INSET
+        return {"PLUS": Pin(xy=np.array([[inset, inset], [w - inset, l - inset]]), layer=["TopMetal1", "pin"],
+                            netname="PLUS"),
+                "MINUS": Pin(xy=np.array([[-e, -e], [w + e, l + e]]), layer=["Metal5", "pin"], netname="MINUS")}
+
+    def bbox(params):
+        w, l = cmim_size(params["w"], params["l"])
+        e = nm(r.Mim_c)
+        return np.array([[-e, -e], [w + e, l + e]])
+
+    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
+        w, l = cmim_size(params["w"], params["l"])
+        return VirtualInstance(
+            name=name, libname=LIBNAME, cellname=f"cmim_w{w}_l{l}", xy=np.array([0, 0]),
+            native_elements=cmim_shapes(w, l), shape=shape, pitch=pitch, unit_size=[w, l],
+            pins=pins(params), transform=transform, params=dict(params))
+
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name="cap_cmim")
+
+
+def cmim_netlist_line(name: str, w: int, l: int, top: str, bottom: str) -> str:
+    """The device line of one unit, top plate first, for the kit's cap_cmim."""
+    return f"X{name} {top} {bottom} cap_cmim w={_um(w)}u l={_um(l)}u m=1"
