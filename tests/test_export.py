@@ -7,11 +7,12 @@ from laygo2.object.physical import Pin, Rect, VirtualInstance
 
 from sg13cells import showcase
 from sg13cells.export import gds, spice
-from sg13cells.tech.layers import gds_number
+from sg13cells.tech.layers import LAYERS, gds_number
 
 from .conftest import NETLISTS
 
 MIRROR_X = np.array([[1, 0], [0, -1]])
+TEXT_LAYERS = {number for (_, purpose), number in LAYERS.items() if purpose == "text"}
 
 
 def _expected_regions(design) -> dict:
@@ -68,7 +69,7 @@ def test_gds_round_trip(name, tmp_path):
                 labels[shape.text.string] = (info.layer, info.datatype)
     assert set(labels) == set(cell.ports)
     for port, (layer, datatype) in labels.items():
-        assert datatype == 25 and layer in (8, 10, 30), f"port {port} is labelled on {layer}/{datatype}"
+        assert (layer, datatype) in TEXT_LAYERS, f"port {port} is labelled on {layer}/{datatype}"
 
 
 def test_unsupported_transform_fails(tmp_path):
