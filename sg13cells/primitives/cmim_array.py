@@ -26,6 +26,11 @@ ROW_GAP = 2000
 TIE_OFFSET = nm(r.Mim_e) + nm(r.TV1_a) // 2
 
 
+def _half(side: int) -> int:
+    # round half a side down to the 5 nm grid, since a side may be an odd number of grid steps
+    return 5 * (side // 10)
+
+
 def _rect(x0, y0, x1, y1, layer, netname=None):
     return Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"], netname=netname)
 
@@ -84,7 +89,7 @@ def make(w: float = 8.1, l: float = 8.1, units=(5, 4), name: str | None = None) 
 
     # set the pitches, each trunk clear of the plates beside it and of the other side's pads
     inset = CMIM_TOP_INSET
-    trunk_gap = max(TRUNK_CLEARANCE - inset, TRUNK_SPACE - (unit_w // 2 - _pad_half(unit_w, unit_l)))
+    trunk_gap = max(TRUNK_CLEARANCE - inset, TRUNK_SPACE - (_half(unit_w) - _pad_half(unit_w, unit_l)))
     channel = 2 * (trunk_gap + TRUNK) + TRUNK_SPACE
     pitch_x, pitch_y = unit_w + channel, unit_l + ROW_GAP
     margin = nm(r.Mim_c)
@@ -105,7 +110,7 @@ def make(w: float = 8.1, l: float = 8.1, units=(5, 4), name: str | None = None) 
                 _tie_dummy(dsn, x, y, unit_w, unit_l, row, column, rows, columns)
                 lines.append(cmim_netlist_line(f"CD{row + 1}_{column + 1}", unit_w, unit_l, BOTTOM, BOTTOM))
             else:
-                lines.append(cmim_netlist_line(f"C{label}{row}_{column}", unit_w, unit_l, TOPS[label], BOTTOM))
+                lines.append(cmim_netlist_line(f"C{label}{row + 1}_{column + 1}", unit_w, unit_l, TOPS[label], BOTTOM))
 
     # join each column's bottom plates on Metal5, and the dummy rows across the array
     bottom_y, top_y = -pitch_y - margin, rows * pitch_y + unit_l + margin
@@ -113,17 +118,15 @@ def make(w: float = 8.1, l: float = 8.1, units=(5, 4), name: str | None = None) 
     for column in range(-1, columns + 1):
         x = column * pitch_x
         dsn.append(_rect(x - margin, bottom_y, x + unit_w + margin, top_y, "Metal5", BOTTOM))
-    band = None
-    for row in (-1, rows):
-        y = row * pitch_y
-        band = _rect(left_x, y - margin, right_x, y + unit_l + margin, "Metal5", BOTTOM)
+    bands = [_rect(left_x, y - margin, right_x, y + unit_l + margin, "Metal5", BOTTOM)
+             for y in (-pitch_y, rows * pitch_y)]
+    for band in bands:
         dsn.append(band)
 
     # lift every active top plate to a TopMetal2 stub: A to the channel on its right, B on its left
-    trunk_x = {}
     for (row, column), label in labels.items():
         x, y = column * pitch_x, row * pitch_y
-        centre_x, centre_y = x + unit_w // 2, y + unit_l // 2
+        centre_x, centre_y = x + _half(unit_w), y + _half(unit_l)
         pad = _top_via2(dsn, centre_x, centre_y, unit_w, unit_l)
         if label == "A":
             stub = (centre_x - pad, x + unit_w + trunk_gap + TRUNK)
@@ -132,6 +135,7 @@ def make(w: float = 8.1, l: float = 8.1, units=(5, 4), name: str | None = None) 
         dsn.append(_rect(stub[0], centre_y - TRUNK // 2, stub[1], centre_y + TRUNK // 2, "TopMetal2", TOPS[label]))
 
     # give each capacitor a trunk in every channel it can reach, used or not, so both have the same wiring
+    trunk_x = {}
     for column in range(columns):
         x = column * pitch_x
         trunk_x[("A", column + 1)] = x + unit_w + trunk_gap
@@ -150,7 +154,7 @@ def make(w: float = 8.1, l: float = 8.1, units=(5, 4), name: str | None = None) 
         bus = _rect(min(lefts), bus_y, max(lefts) + TRUNK, bus_y + TRUNK, "TopMetal2", TOPS[label])
         dsn.append(bus)
         ports[TOPS[label]] = ("TopMetal2", bus)
-    ports[BOTTOM] = ("Metal5", band)
+    ports[BOTTOM] = ("Metal5", bands[0])
 
     # pin the ports
     for net, (metal, rect) in ports.items():
@@ -197,7 +201,7 @@ def _tie_dummy(dsn, x: int, y: int, unit_w: int, unit_l: int, row: int, column: 
     # point the tab away from the active block
     if row in (-1, rows):
         sign = -1 if row == -1 else 1
-        centre_x = x + unit_w // 2
+        centre_x = x + _half(unit_w)
         edge = y if sign < 0 else y + unit_l
         via_y = edge + sign * TIE_OFFSET
         tab = (centre_x - half_tab, min(edge - sign * CMIM_TOP_INSET, edge + sign * reach),
@@ -205,7 +209,7 @@ def _tie_dummy(dsn, x: int, y: int, unit_w: int, unit_l: int, row: int, column: 
         via = (centre_x - cut // 2, via_y - cut // 2, centre_x + cut // 2, via_y + cut // 2)
     else:
         sign = -1 if column == -1 else 1
-        centre_y = y + unit_l // 2
+        centre_y = y + _half(unit_l)
         edge = x if sign < 0 else x + unit_w
         via_x = edge + sign * TIE_OFFSET
         tab = (min(edge - sign * CMIM_TOP_INSET, edge + sign * reach), centre_y - half_tab,

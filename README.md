@@ -2,10 +2,10 @@
 
 `sg13cells` draws matched analog layout primitives for IHP SG13G2: transistors, inverters, NAND2 and
 NOR2 gates, guard rings, chains of matched delay stages, interdigitated and common-centroid
-differential pairs, and current mirrors. You call a generator with the sizes you
+differential pairs, current mirrors, and common-centroid arrays of MIM capacitors. You call a generator with the sizes you
 want and get a cell that holds its laygo2 layout, its ports and a schematic netlist written from the
 intended connectivity. The layouts are drawn on the project's own templates and grids for
-sg13_lv_nmos and sg13_lv_pmos, with no kit PCell, and are written to GDS through klayout.db. The
+sg13_lv_nmos, sg13_lv_pmos and cap_cmim, with no kit PCell, and are written to GDS through klayout.db. The
 library will later build `uwb_pg`, a 1.2 V impulse-radio UWB pulse generator (`doc/uwb_pg.md`).
 
 ```python
@@ -22,7 +22,8 @@ sources = mirror.make("pmos", w=2.0, l=1.0, nf=4, ratios=(1, 2), name="mirror_pm
 
 Sizes are in um and must lie on the 5 nm grid and inside the models' range (L 0.13 to 10 um, W 0.15
 to 10 um a finger). A size that doesn't raises a ValueError naming the parameter. `doc/primitives.md`
-describes the guard rings, the delay chain, the pairs and the mirrors, with their benches and results.
+describes the guard rings, the delay chain, the pairs, the mirrors and the MIM arrays, with their benches and
+results.
 
 ## Set-up
 
@@ -71,10 +72,10 @@ at 7 corners. Its verdict was SIGNOFF OPEN: drc 20/20, lvs 40/40, pex 20/20, reb
 | path | contents |
 |---|---|
 | `sg13cells/tech/` | kit lookup, GDS layers, rule values, laygo2 templates, grids |
-| `sg13cells/primitives/` | one generator a file: inverter, nand2, nor2, mos, ptap_ring, ntap_ring, delay_chain, pair_interdigitated, pair_common_centroid, mirror; `matched.py` draws their shared row |
+| `sg13cells/primitives/` | one generator a file: inverter, nand2, nor2, mos, ptap_ring, ntap_ring, delay_chain, pair_interdigitated, pair_common_centroid, mirror, cmim_array; `matched.py` draws the pairs' and mirrors' shared row |
 | `sg13cells/export/` | GDS through klayout.db, `.subckt` text from intended connectivity |
 | `sg13cells/checks/ring.py` | the guard-ring continuity check |
-| `sg13cells/measure/` | the post scripts of the benches in `benches/`: `chain`, `pair` (for `pair_id` and `pair_cc`), `mirror` |
+| `sg13cells/measure/` | the post scripts of the benches in `benches/`: `chain`, `pair` (for `pair_id` and `pair_cc`), `mirror`, `caps` |
 | `sg13cells/sim.py` | corner headers and ngspice runs for the project's own simulations |
 | `sg13cells/showcase.py` | the cells signed off in `signoff/primitives.toml` |
 | `doc/` | `primitives.md`, `uwb_pg.md`, and `design_review.rst`, the review table |

@@ -1,4 +1,4 @@
-# Guard rings, delay chain, matched pairs and mirrors
+# Guard rings, delay chain, matched pairs, mirrors and MIM arrays
 
 ## Guard rings
 
@@ -285,3 +285,88 @@ at a gain of 1e7 V/A, found 0.21243 mV against the sweep's 0.21250 mV.
 output's ratio with its drawn W/L over the reference's: 1.00000, 1.00000 and 1.99999 against 1, 1
 and 2. With the small mirror's output redrawn to 6 and to 2 fingers, the bench read 1.50000 and 0.50000,
 each a 50 % error, against hand values of 1.5 and 0.5.
+
+## MIM capacitor arrays
+
+`cmim_template()` in `sg13cells/tech/templates.py` draws one `cap_cmim` unit of w x l um: the MIM, a
+Metal5 bottom plate 0.6 um beyond it (MIM.c), a TopMetal1 top plate 60 nm inside it, and an array of
+0.42 um Vmim cuts held 0.48 um inside the MIM (MIM.d, and TV1.d inside the top plate). The cuts are
+0.84 um apart, as the kit's cmim PCell spaces them, because the DRC deck has no Vmim space rule. A
+side must be at least 1.76 um, and w x l must lie in MIM.f .. MIM.g (1.3 .. 5625 um2). The unit's
+netlist line is `cap_cmim w= l=`, top plate first. At the typical corner a unit is
+1.5 fF/um2 x w x l + 0.04 fF/um x 2 (w + l), so 8.1 x 8.1 um gives 99.7 fF.
+
+`cmim_array.make(w, l, units)` builds two capacitors A and B of `units[0]` and `units[1]` such units,
+sharing the bottom net N:
+
+| port | where |
+|---|---|
+| TA, TB | TopMetal2 buses above (TA) and below (TB) the array |
+| N | the Metal5 band along the bottom row of dummies, joined to every bottom plate |
+
+The active units fill the most nearly square block that holds them exactly, and the labels are
+point-symmetric about its centre, so both capacitors share one centroid. At most one count may be odd,
+and only with an odd total; that capacitor takes the centre unit. The block is ringed by dummy units
+whose top plates are tied to N through one TopVia1 each, pointing out of the array, and which LVS
+drops as shorted devices. Each column's bottom plates are one Metal5 strip, and the two dummy rows
+join the columns.
+
+Each active top plate rises through TopVia2 to a TopMetal2 stub of the same shape: A's run to a trunk
+in the channel on the unit's right, B's to one on its left. Each capacitor has a trunk in every
+channel it can reach, used or not, so A and B have the same number of trunks, all of one length,
+crossing the same Metal5. A unit's top plate is kept at least 1 um from the trunks beside it. A side
+must be at least 2.02 um to hold a TopVia2, and a capacitor count other than two raises a ValueError.
+
+Put the array's N on the node whose substrate capacitance matters least: the bottom plates and bands
+give N about 44 fF to the substrate in `cmim_co_cd`, against about 10 fF for each top.
+
+### Showcase cells and bench `caps`
+
+| cell | units | capacitors |
+|---|---|---|
+| `cmim_1to1_w5` | 2 + 2 of 5 x 5 um, 4 x 4 with the ring | 2 x 76.6 fF |
+| `cmim_co_cd` | 5 + 4 of 8.1 x 8.1 um, 5 x 5 with the ring | 498.6 fF : 398.8 fF, uwb_pg's C_o : C_d |
+
+Both are extracted with capacitance only, as Magic's resistance extraction can fail on cells with no
+MOS. `benches/caps.sp` drives N of each array with a 1 V ac source at 1 GHz and holds both tops at ac
+ground through zero-volt sources, so each source's current gives the whole capacitance between its
+top and N, routing included. Coupling between the two tops, and to the substrate, carries no current
+there. `python -m sg13cells.measure.caps` takes C = Im(I / V) / (2 pi f) for each top and prints
+`ratio_err_pct`, the larger of the two arrays' \|C_A / C_B - drawn ratio\| / drawn ratio in %, with
+each array's capacitances and ratio. It fails on a raw file that is not of an ac analysis, a branch
+whose loss exceeds a tenth of its susceptance, and the same file faults as the other post scripts.
+
+### Results
+
+From `signoff run signoff/primitives.toml` on commit b31df8a, 2026-12-22, signoff 1.6c (verdict
+SIGNOFF PASS):
+
+| corner | C_A cocd (fF) | C_B cocd (fF) | cap_ratio (%) |
+|---|---|---|---|
+| tt | 512.09 | 410.01 | 0.0825 |
+| ss_wcs_hot | 561.51 | 449.54 | 0.0752 |
+| ss_bcs_hot | 463.05 | 370.78 | 0.0912 |
+| ff_bcs_cold | 462.78 | 370.56 | 0.0912 |
+| ff_bcs_hot | 463.05 | 370.78 | 0.0912 |
+| sf | 512.09 | 410.01 | 0.0825 |
+| fs | 512.09 | 410.01 | 0.0825 |
+
+The row `cap_ratio` (at most 0.5 %) is met at every corner by `cmim_co_cd`. Its routing adds 13.5 fF
+to C_A and 11.2 fF to C_B in the extracted netlist, about 2.4 fF a unit for the stubs and 1.7 fF for
+each capacitor's trunks. The trunks' share is the same for both capacitors rather than in proportion
+to their units, which is what leaves the 0.08 % at tt. `cmim_1to1_w5` reads 81.08 fF on both tops and a
+ratio error of 0 at every corner, since its extraction is exactly symmetric.
+
+With random mismatch (`signoff sim signoff/primitives.toml caps --corner tt --samples 20`, same
+commit), the ratio error spread to 0.013 .. 0.357 % (sigma 0.11 %), the larger errors in the 1:1 array
+of 5 um units, whose ratio had a sigma of 0.16 %. The kit's mismatch model scales as one over the
+square root of a unit's area, so larger units match better.
+
+### Cross-checks
+
+`tests/test_caps_bench.py` reads the area capacitance of the typical corner (`cap_carea`, 1.5 fF/um2)
+from `cornerCAP.lib` and the perimeter capacitance (CJSW, 0.04 fF/um) from the cmim model, and
+compares the bench's capacitance a unit, on the schematic netlists at tt, with the hand value. Both
+arrays gave 38.300 fF (5 um) and 99.711 fF (8.1 um) a unit, equal to the hand values, and the test
+allows 2 %. The extracted `cmim_1to1_w5` adds 4.48 fF of routing to 76.60 fF, which makes up its
+81.08 fF at tt.
