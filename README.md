@@ -55,17 +55,17 @@ Taken on this machine on 2026-12-22 (`nproc` gives 8; the budgets assume 2 cores
 
 | step | wall time | budget | run |
 |---|---|---|---|
-| `.ci/run`, clean clone, empty HOME, venv included | 1 min 21 s | 50 min | commit 0001c50 |
+| `.ci/run`, clean clone, empty HOME, venv included | 1 min 30 s | 50 min | commit 2efd6c3 |
 | `make venv` from nothing | 29.8 s | | commit 25b64cf |
-| `make gds`, 20 cells | 1.35 s | 60 s | commit 8abdedd |
-| pytest, 430 tests (inside that `.ci/run`) | 29 s | 5 min | commit 0001c50 |
-| `signoff run signoff/primitives.toml` | 21.5 s | 10 min | commit f49d235 |
+| `make gds`, 22 cells | 1.7 s | 60 s | commit 2efd6c3 |
+| pytest, 521 tests (inside that `.ci/run`) | 35 s | 5 min | commit 2efd6c3 |
+| `signoff run signoff/primitives.toml` | 22.2 s | 10 min | commit 2efd6c3 |
 
-In the `.ci/run` of commit 0001c50 (signoff 1.6c) the signoff run spent 10 s on the faults
-`ring_gap` and `mirror_m1_spacing` and 10 s on the benches `chain`, `pair_id`, `pair_cc` and `mirror`
-at 7 corners. Its verdict was SIGNOFF OPEN: drc 20/20, lvs 40/40, pex 20/20, rebuilt 20/20 and faults
-2/2 passed, `stage_delay_match`, `pair_offset_id`, `pair_offset_cc` and `mirror_ratio` were met, and
-`cap_ratio` had no bench yet. Lock is N/A in a clone with no `../shared` beside it.
+In the `.ci/run` of commit 2efd6c3 (signoff 1.6c) the signoff run spent 11 s on the faults `ring_gap`
+and `mirror_m1_spacing` and 9 s on the benches `chain`, `pair_id`, `pair_cc`, `mirror` and `caps` at 7
+corners. Its verdict was SIGNOFF PASS: drc 22/22, lvs 44/44, pex 22/22, rebuilt 22/22, faults 2/2 and
+all five rows of the primitives' specification passed. Lock is N/A in a clone with no `../shared`
+beside it; in the working tree it passed.
 
 ## Where things are
 
