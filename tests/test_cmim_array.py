@@ -10,6 +10,7 @@ from sg13cells.tech import rules as r
 from sg13cells.tech.layers import LAYERS, gds_number
 from sg13cells.tech.rules import nm
 from sg13cells.tech.templates import CMIM_MIN_SIDE, cmim_netlist_line, cmim_shapes, cmim_size
+from .layouts import region, texts, written
 
 CELLS = ["cmim_1to1_w5", "cmim_co_cd"]
 TOPS = {"A": "TA", "B": "TB"}
@@ -132,22 +133,6 @@ def test_unit_plates_enclose_the_vmim_array(w, l):
     print(f"unit {w} x {l} um: {len(cuts)} Vmim ... ok")
 
 
-# read the layout back
-def _written(cell, folder):
-    layout = kdb.Layout()
-    layout.read(str(cell.write_gds(folder / f"{cell.name}.gds")))
-    return layout
-
-
-def _region(layout, layer, purpose="drawing"):
-    return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*gds_number(layer, purpose)))).merged()
-
-
-def _texts(layout, metal):
-    shapes = layout.top_cell().shapes(layout.layer(*gds_number(metal, "text")))
-    return {shape.text.string: kdb.Point(shape.text.x, shape.text.y) for shape in shapes.each()}
-
-
 def _under(region, point):
     return region.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1)))
 
@@ -167,7 +152,7 @@ def layouts(tmp_path_factory):
     made = {}
     for name in CELLS:
         cell = showcase.make(name)
-        made[name] = (cell, _written(cell, folder))
+        made[name] = (cell, written(cell, folder))
         print(f"building {name} ... ok")
     return made
 
@@ -176,21 +161,21 @@ def layouts(tmp_path_factory):
 def test_every_unit_is_drawn_with_its_vias(name, layouts):
     cell, layout = layouts[name]
     rows, columns = cell.params["rows"], cell.params["columns"]
-    mim, vmim = _region(layout, "MIM"), _region(layout, "Vmim")
+    mim, vmim = region(layout, "MIM"), region(layout, "Vmim")
     assert mim.count() == (rows + 2) * (columns + 2)
     assert mim.interacting(vmim).count() == mim.count() and (vmim - mim).is_empty()
 
     # tie each dummy once
-    assert _region(layout, "TopVia1").count() == mim.count() - sum(cell.params["units"])
+    assert region(layout, "TopVia1").count() == mim.count() - sum(cell.params["units"])
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_ports_are_labelled_on_their_pins(name, layouts):
     cell, layout = layouts[name]
     for port, metal in (("TA", "TopMetal2"), ("TB", "TopMetal2"), ("N", "Metal5")):
-        point = _texts(layout, metal)[port]
-        assert not _under(_region(layout, metal, "pin"), point).is_empty(), port
-    assert set(_texts(layout, "TopMetal2")) | set(_texts(layout, "Metal5")) == set(cell.ports)
+        point = dict(texts(layout, metal))[port]
+        assert not _under(region(layout, metal, "pin"), point).is_empty(), port
+    assert set(dict(texts(layout, "TopMetal2"))) | set(dict(texts(layout, "Metal5"))) == set(cell.ports)
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -198,14 +183,14 @@ def test_top_plate_wiring_is_matched(name, layouts):
     cell, layout = layouts[name]
     rows, columns, (count_a, count_b) = cell.params["rows"], cell.params["columns"], cell.params["units"]
     unit_l = nm(cell.params["l"])
-    metal = _region(layout, "TopMetal2")
-    labels = _texts(layout, "TopMetal2")
+    metal = region(layout, "TopMetal2")
+    labels = dict(texts(layout, "TopMetal2"))
     ta, tb = _under(metal, labels["TA"]), _under(metal, labels["TB"])
     assert metal.count() == 2 and ta.count() == tb.count() == 1 and ta != tb
     assert ta.separation_check(tb, nm(r.TM2_b)).is_empty()
 
     # mark the active rows, where the lifts are
-    mim = _region(layout, "MIM")
+    mim = region(layout, "MIM")
     box = mim.bbox()
     bottoms = sorted({polygon.bbox().bottom for polygon in mim.each()})[1:-1]
     rows_region = kdb.Region([kdb.Box(box.left - 100000, y, box.right + 100000, y + unit_l) for y in bottoms])
@@ -236,4 +221,4 @@ def test_showcase_arrays_stay_on_the_manufacturing_grid(name, layouts):
 def test_odd_sides_stay_on_the_manufacturing_grid(w, l, tmp_path):
     cell = cmim_array.make(w=w, l=l, units=(2, 2), name="cmim_odd")
     print(f"building {cell.name} {w} x {l} ... ok")
-    assert _off_grid(_written(cell, tmp_path)) == []
+    assert _off_grid(written(cell, tmp_path)) == []

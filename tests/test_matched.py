@@ -7,6 +7,7 @@ from sg13cells import showcase
 from sg13cells.checks.ring import check_gds, is_ring_cell
 from sg13cells.primitives import matched, mirror, pair_common_centroid, pair_interdigitated
 from sg13cells.tech.layers import gds_number
+from .layouts import region, texts, written
 
 PAIRS = ["pair_id_w1_nf4", "pair_id_w2_nf8", "pair_cc_w1_nf4", "pair_cc_w2_nf8", "pair_id_pmos_w1_nf4",
          "pair_cc_pmos_w1_nf4"]
@@ -125,22 +126,6 @@ def test_netlist_lines_give_each_device_its_fingers_and_terminals(name):
     print(f"{name} netlist ... ok")
 
 
-# read the layout back
-def _written(cell, folder):
-    layout = kdb.Layout()
-    layout.read(str(cell.write_gds(folder / f"{cell.name}.gds")))
-    return layout
-
-
-def _region(layout, layer, purpose="drawing"):
-    return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*gds_number(layer, purpose)))).merged()
-
-
-def _texts(layout, metal):
-    shapes = layout.top_cell().shapes(layout.layer(*gds_number(metal, "text")))
-    return [(shape.text.string, kdb.Point(shape.text.x, shape.text.y)) for shape in shapes.each()]
-
-
 def _ring(layout):
     rings = [instance for instance in layout.top_cell().each_inst() if is_ring_cell(instance.cell.name)]
     assert len(rings) == 1, "the row needs exactly one ring"
@@ -151,14 +136,14 @@ def _ring(layout):
 def _drain_vias(layout, row_top):
     """Via1 centres below the row's top with their Metal2 track, by the net labelled on the track or else on
     the Metal1 below it."""
-    polygons = {metal: list(_region(layout, metal).each()) for metal in ("Metal1", "Metal2")}
+    polygons = {metal: list(region(layout, metal).each()) for metal in ("Metal1", "Metal2")}
     vias = {}
-    for via in _region(layout, "Via1").each():
+    for via in region(layout, "Via1").each():
         centre = via.bbox().center()
         if centre.y >= row_top:
             continue
         pads = {metal: next(p for p in found if p.inside(centre)) for metal, found in polygons.items()}
-        nets = [{net for net, point in _texts(layout, metal) if pads[metal].inside(point)} for metal in pads]
+        nets = [{net for net, point in texts(layout, metal) if pads[metal].inside(point)} for metal in pads]
         net = nets[1] or nets[0]
         assert len(net) == 1, f"via at {centre} sits on {net}"
         vias.setdefault(net.pop(), []).append((centre.x, pads["Metal2"].bbox()))
@@ -171,7 +156,7 @@ def layouts(tmp_path_factory):
     made = {}
     for name in PAIRS + list(MIRRORS):
         cell = showcase.make(name)
-        made[name] = (cell, _written(cell, folder), folder / f"{name}.gds")
+        made[name] = (cell, written(cell, folder), folder / f"{name}.gds")
         print(f"building {name} ... ok")
     return made
 
@@ -184,21 +169,21 @@ def test_layout_matches_the_row(name, layouts):
     # find the ring and the row inside it
     ring_name, hole = _ring(layout)
     assert ring_name.startswith("ptap_ring" if cell.params["kind"] == "nmos" else "ntap_ring")
-    row = _region(layout, "Activ") & hole
+    row = region(layout, "Activ") & hole
     assert not row.is_empty() and check_gds(path) == []
 
     # count the fingers
-    fingers = _region(layout, "GatPoly") & row
+    fingers = region(layout, "GatPoly") & row
     assert fingers.count() == 2 * len(units) + 2
 
     # label every port on a pin
     for port in cell.ports:
-        assert any(net == port and any(pin.inside(point) for pin in _region(layout, metal, "pin").each())
-                   for metal in ("Metal1", "Metal2", "Metal3") for net, point in _texts(layout, metal)), port
+        assert any(net == port and any(pin.inside(point) for pin in region(layout, metal, "pin").each())
+                   for metal in ("Metal1", "Metal2", "Metal3") for net, point in texts(layout, metal)), port
 
     # put a mirror's REF on its drain track, as its outputs are
     if name in MIRRORS:
-        assert "REF" in {net for net, _ in _texts(layout, "Metal2")}
+        assert "REF" in {net for net, _ in texts(layout, "Metal2")}
 
     # run every drain track the same length
     vias = _drain_vias(layout, row.bbox().top)
@@ -225,7 +210,7 @@ def test_layout_matches_the_row(name, layouts):
 ])
 def test_pmos_and_dog_bone_pairs_build(make, params, ring, tmp_path):
     cell = make(**params)
-    layout = _written(cell, tmp_path)
+    layout = written(cell, tmp_path)
     bulk = "VDD" if params["kind"] == "pmos" else "VSS"
     assert _ring(layout)[0].startswith(ring)
     assert bulk in cell.ports and all(line.split()[4] == bulk for line in cell.device_lines)

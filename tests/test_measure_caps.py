@@ -1,19 +1,15 @@
 """Capacitor-array ratio measurement"""
 
 import math
-import re
-import struct
 import subprocess
-import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from sg13cells.measure.caps import CapsError, parse_dut, main
+from .raw_cases import (cut_short, dut_options, FIGURE, figures_of as shared_figures_of, missing, not_a_number,
+                         random_bytes, run_module)
 
-ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 LIMIT_PCT = 0.5
 UNIT = 20e-15
 AC = "ac lin 1 1g 1g"
@@ -45,17 +41,11 @@ def simulate(folder: Path, arrays: dict, analysis: str = AC, written: str = "", 
 
 
 def measure(raw: Path, *duts: str) -> subprocess.CompletedProcess:
-    options = [item for dut in duts for item in ("--dut", dut)]
-    return subprocess.run([sys.executable, "-m", "sg13cells.measure.caps", str(raw), *options],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return run_module("sg13cells.measure.caps", raw, *dut_options(duts))
 
 
 def figures_of(capsys, raw: Path, *duts: str) -> tuple[dict[str, float], str]:
-    """Figures and progress of the script run in this process."""
-    status = main([str(raw), *(item for dut in duts for item in ("--dut", dut))])
-    printed = capsys.readouterr()
-    assert status == 0, printed.err
-    return {name: float(value) for name, value in FIGURE.findall(printed.out)}, printed.out
+    return shared_figures_of(capsys, main, raw, *duts)
 
 
 def skewed(ua: int, ub: int, pct: float) -> tuple[float, float]:
@@ -129,29 +119,6 @@ def test_loss_below_a_tenth_passes(tmp_path, capsys):
     assert figures["ratio_err_pct"] == pytest.approx(0, abs=1e-4)
 
 
-def missing(tmp_path, raw_file):
-    return tmp_path / "absent.raw"
-
-
-def random_bytes(tmp_path, raw_file):
-    path = tmp_path / "random.raw"
-    path.write_bytes(np.random.default_rng(7).bytes(8192))
-    return path
-
-
-def truncated(tmp_path, raw_file):
-    path = tmp_path / "truncated.raw"
-    data = raw_file.read_bytes()
-    path.write_bytes(data[: len(data) - 8])
-    return path
-
-
-def not_a_number(tmp_path, raw_file):
-    path = tmp_path / "nan.raw"
-    path.write_bytes(raw_file.read_bytes()[:-8] + struct.pack("<d", float("nan")))
-    return path
-
-
 def without_plate_b(tmp_path, raw_file):
     return simulate(tmp_path, {"small": skewed(5, 4, 0.2)}, written="v(n_small) i(vta_small)")
 
@@ -188,7 +155,7 @@ def open_plate(tmp_path, raw_file):
 @pytest.mark.parametrize("make, reason", [
     (missing, "no such raw file"),
     (random_bytes, "not a readable raw file"),
-    (truncated, "cannot read the vectors"),
+    (cut_short, "cannot read the vectors"),
     (not_a_number, "non-finite values"),
     (without_plate_b, "no vector i(vtb_small)"),
     (unnamed_array, "i(vtb_large) in the raw file but not named"),

@@ -10,10 +10,9 @@ import numpy as np
 import pytest
 
 from sg13cells.measure.chain import ChainError, crossings, mismatch_pct, stage_delays, stage_groups
+from .raw_cases import FIGURE, missing, random_bytes, ROOT, truncated
 
-ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "chain_edges.sp"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 VDD = 1.2
 PS = 1e-12
 
@@ -121,23 +120,6 @@ def test_stage_count_is_checked_when_given(raw_file):
         run = measure(raw_file, "--stages", wrong)
         assert run.returncode == 1 and "4 stages recorded" in run.stderr
         assert not FIGURE.findall(run.stdout)
-
-
-def missing(tmp_path, raw_file):
-    return tmp_path / "absent.raw"
-
-
-def random_bytes(tmp_path, raw_file):
-    path = tmp_path / "random.raw"
-    path.write_bytes(np.random.default_rng(7).bytes(8192))
-    return path
-
-
-def truncated(tmp_path, raw_file):
-    path = tmp_path / "truncated.raw"
-    data = raw_file.read_bytes()
-    path.write_bytes(data[: len(data) // 2])
-    return path
 
 
 def without_in(tmp_path, raw_file):

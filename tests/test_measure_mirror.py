@@ -1,18 +1,14 @@
 """Current-mirror ratio measurement"""
 
-import re
-import struct
 import subprocess
-import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from sg13cells.measure.mirror import MirrorError, parse_dut, main
+from .raw_cases import (cut_short, dut_options, FIGURE, figures_of as shared_figures_of, missing, not_a_number,
+                         random_bytes, run_module)
 
-ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 LIMIT_PCT = 1.0
 IREF = 20e-6
 
@@ -39,17 +35,11 @@ def simulate(folder: Path, mirrors: dict, analysis: str = "op", written: str = "
 
 
 def measure(raw: Path, *duts: str) -> subprocess.CompletedProcess:
-    options = [item for dut in duts for item in ("--dut", dut)]
-    return subprocess.run([sys.executable, "-m", "sg13cells.measure.mirror", str(raw), *options],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return run_module("sg13cells.measure.mirror", raw, *dut_options(duts))
 
 
 def figures_of(capsys, raw: Path, *duts: str) -> tuple[dict[str, float], str]:
-    """Figures and progress of the script run in this process."""
-    status = main([str(raw), *(item for dut in duts for item in ("--dut", dut))])
-    printed = capsys.readouterr()
-    assert status == 0, printed.err
-    return {name: float(value) for name, value in FIGURE.findall(printed.out)}, printed.out
+    return shared_figures_of(capsys, main, raw, *duts)
 
 
 @pytest.fixture(scope="module")
@@ -119,29 +109,6 @@ def test_output_half_a_millivolt_off_passes(tmp_path, capsys):
     assert figures["ratio_err_pct"] == pytest.approx(0.2, abs=1e-4)
 
 
-def missing(tmp_path, raw_file):
-    return tmp_path / "absent.raw"
-
-
-def random_bytes(tmp_path, raw_file):
-    path = tmp_path / "random.raw"
-    path.write_bytes(np.random.default_rng(7).bytes(8192))
-    return path
-
-
-def truncated(tmp_path, raw_file):
-    path = tmp_path / "truncated.raw"
-    data = raw_file.read_bytes()
-    path.write_bytes(data[: len(data) - 8])
-    return path
-
-
-def not_a_number(tmp_path, raw_file):
-    path = tmp_path / "nan.raw"
-    path.write_bytes(raw_file.read_bytes()[:-8] + struct.pack("<d", float("nan")))
-    return path
-
-
 def without_output_voltage(tmp_path, raw_file):
     return simulate(tmp_path, {"small": [(1, 0.2, 0)]}, written="i(vref_small) v(ref_small) i(vout1_small)")
 
@@ -166,7 +133,7 @@ def no_reference_current(tmp_path, raw_file):
 @pytest.mark.parametrize("make, reason", [
     (missing, "no such raw file"),
     (random_bytes, "not a readable raw file"),
-    (truncated, "cannot read the vectors"),
+    (cut_short, "cannot read the vectors"),
     (not_a_number, "non-finite values"),
     (without_output_voltage, "no vector v(out1_small)"),
     (scale_written_twice, "v(drain) written twice"),

@@ -1,18 +1,14 @@
 """Differential-pair offset measurement"""
 
-import re
-import struct
 import subprocess
-import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from sg13cells.measure.pair import PairError, balance_point, main
+from .raw_cases import (dut_options, FIGURE, figures_of as shared_figures_of, missing, not_a_number, random_bytes,
+                         run_module, truncated)
 
-ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 LIMIT_MV = 0.2
 SWEEP = "0.595 0.605 0.00025"
 
@@ -45,17 +41,11 @@ def simulate(folder: Path, pairs: dict, sweep: str = SWEEP, drop: str = "", anal
 
 
 def measure(raw: Path, *duts: str) -> subprocess.CompletedProcess:
-    options = [item for dut in duts for item in ("--dut", dut)]
-    return subprocess.run([sys.executable, "-m", "sg13cells.measure.pair", str(raw), *options],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return run_module("sg13cells.measure.pair", raw, *dut_options(duts))
 
 
 def figures_of(capsys, raw: Path, *duts: str) -> tuple[dict[str, float], str]:
-    """Figures and progress of the script run in this process."""
-    status = main([str(raw), *(item for dut in duts for item in ("--dut", dut))])
-    printed = capsys.readouterr()
-    assert status == 0, printed.err
-    return {name: float(value) for name, value in FIGURE.findall(printed.out)}, printed.out
+    return shared_figures_of(capsys, main, raw, *duts)
 
 
 @pytest.fixture(scope="module")
@@ -117,29 +107,6 @@ def test_drains_half_a_millivolt_apart_pass(tmp_path, capsys):
     assert figures["offset_mv"] == pytest.approx(0.19, abs=1e-3)
 
 
-def missing(tmp_path, raw_file):
-    return tmp_path / "absent.raw"
-
-
-def random_bytes(tmp_path, raw_file):
-    path = tmp_path / "random.raw"
-    path.write_bytes(np.random.default_rng(7).bytes(8192))
-    return path
-
-
-def truncated(tmp_path, raw_file):
-    path = tmp_path / "truncated.raw"
-    data = raw_file.read_bytes()
-    path.write_bytes(data[: len(data) // 2])
-    return path
-
-
-def not_a_number(tmp_path, raw_file):
-    path = tmp_path / "nan.raw"
-    path.write_bytes(raw_file.read_bytes()[:-8] + struct.pack("<d", float("nan")))
-    return path
-
-
 def without_drain_current(tmp_path, raw_file):
     return simulate(tmp_path, {"small": (*linear(0.1), 0.0)}, drop=" i(vdb_small)")
 
@@ -185,7 +152,7 @@ def test_undecided_offset_fails(make, reason, tmp_path, raw_file):
 
 
 @pytest.mark.parametrize("duts, reason", [
-    ((), "at least one pair"), (("small", "Small"), "repeat"), (("small-1",), "not made of letters"),
+    ((), "at least one pair"), (("small", "Small"), "more than once"), (("small-1",), "not made of letters"),
     (("large",), "no vector v(ga_large)"),
 ])
 def test_bad_dut_fails(duts, reason, raw_file):

@@ -3,15 +3,13 @@
 import argparse
 import re
 import sys
-from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .vectors import VectorError, read as read_vectors, significant
+from .vectors import DUT_NAME, VectorError, once_each, read as read_vectors, report, significant
 
-NAME = re.compile(r"[a-z0-9_]+")
 COUNT = re.compile(r"[0-9]+")
 LOSS_LIMIT = 0.1
 
@@ -38,7 +36,7 @@ def parse_dut(text: str) -> tuple[str, tuple[int, int]]:
     if len(fields) != 3:
         raise CapsError(f"--dut {text}: give NAME:UA:UB with the unit counts of capacitors a and b")
     name = fields[0].strip().lower()
-    if not NAME.fullmatch(name):
+    if not DUT_NAME.fullmatch(name):
         raise CapsError(f"--dut {text}: the name is not made of letters, digits and underscores")
 
     # take each count as a positive integer
@@ -54,11 +52,7 @@ def parse_dut(text: str) -> tuple[str, tuple[int, int]]:
 def parse_duts(texts) -> dict[str, tuple[int, int]]:
     if not texts:
         raise CapsError("name at least one array with --dut NAME:UA:UB")
-    duts = [parse_dut(text) for text in texts]
-    repeated = sorted(name for name, times in Counter(name for name, _ in duts).items() if times > 1)
-    if repeated:
-        raise CapsError(f"arrays named more than once: {', '.join(repeated)}")
-    return dict(duts)
+    return once_each([parse_dut(text) for text in texts], "arrays")
 
 
 def array_vectors(name: str) -> list[str]:
@@ -142,14 +136,7 @@ def main(argv=None) -> int:
                         help="array whose vectors end in _NAME, with the drawn unit counts of capacitors a and b")
     args = parser.parse_args(argv)
 
-    try:
-        figures = measure(args.raw, parse_duts(args.dut))
-    except VectorError as error:
-        print(f"caps: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    return report("caps", lambda: measure(args.raw, parse_duts(args.dut)))
 
 
 if __name__ == "__main__":

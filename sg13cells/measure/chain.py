@@ -10,8 +10,10 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
+from .vectors import VectorError, report, significant
 
-class ChainError(Exception):
+
+class ChainError(VectorError):
     """The raw file cannot decide the matching of the chain."""
 
 
@@ -160,7 +162,7 @@ def measure(path: Path, vdd: float, stages: int | None = None) -> dict[str, floa
     delays = stage_delays(time, traces, vdd)
     pct, worst = mismatch_pct(stage_groups(delays))
     return {
-        "stage_mismatch_pct": float(f"{pct:.6g}"),
+        "stage_mismatch_pct": significant(pct),
         "tpd_rise_ps": round(mean_delay(delays, 1) * 1e12, 3),
         "tpd_fall_ps": round(mean_delay(delays, -1) * 1e12, 3),
         "worst_stage": worst,
@@ -176,14 +178,7 @@ def main(argv=None) -> int:
     parser.add_argument("--stages", type=int, help="matched stages the raw file must hold")
     args = parser.parse_args(argv)
 
-    try:
-        figures = measure(args.raw, args.vdd, args.stages)
-    except ChainError as error:
-        print(f"chain: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    return report("chain", lambda: measure(args.raw, args.vdd, args.stages))
 
 
 if __name__ == "__main__":

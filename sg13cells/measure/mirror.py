@@ -2,17 +2,14 @@
 
 import argparse
 import math
-import re
 import sys
-from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .vectors import VectorError, read as read_vectors, significant
+from .vectors import DUT_NAME, VectorError, once_each, read as read_vectors, report, significant
 
-NAME = re.compile(r"[a-z0-9_]+")
 DRAIN_TOLERANCE = 1e-3
 
 
@@ -36,7 +33,7 @@ def parse_dut(text: str) -> tuple[str, list[float]]:
     name = name.strip().lower()
     if not colon:
         raise MirrorError(f"--dut {text}: give NAME:R1,R2,... with a ratio for each output")
-    if not NAME.fullmatch(name):
+    if not DUT_NAME.fullmatch(name):
         raise MirrorError(f"--dut {text}: the name is not made of letters, digits and underscores")
     if not listed.strip():
         raise MirrorError(f"--dut {text}: no ratios after the colon")
@@ -57,11 +54,7 @@ def parse_dut(text: str) -> tuple[str, list[float]]:
 def parse_duts(texts) -> dict[str, list[float]]:
     if not texts:
         raise MirrorError("name at least one mirror with --dut NAME:R1,R2,...")
-    duts = [parse_dut(text) for text in texts]
-    repeated = sorted(name for name, times in Counter(name for name, _ in duts).items() if times > 1)
-    if repeated:
-        raise MirrorError(f"mirrors named more than once: {', '.join(repeated)}")
-    return dict(duts)
+    return once_each([parse_dut(text) for text in texts], "mirrors")
 
 
 def mirror_vectors(name: str, outputs: int) -> list[str]:
@@ -131,14 +124,7 @@ def main(argv=None) -> int:
                         help="mirror whose vectors end in _NAME, with the drawn ratio of each output")
     args = parser.parse_args(argv)
 
-    try:
-        figures = measure(args.raw, parse_duts(args.dut))
-    except VectorError as error:
-        print(f"mirror: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    return report("mirror", lambda: measure(args.raw, parse_duts(args.dut)))
 
 
 if __name__ == "__main__":

@@ -1,15 +1,13 @@
 """Differential-pair offset measurement"""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .vectors import VectorError, read as read_vectors, significant
+from .vectors import DUT_NAME, VectorError, once_each, read as read_vectors, report, significant
 
-NAME = re.compile(r"[a-z0-9_]+")
 DRAIN_TOLERANCE = 1e-3
 
 
@@ -25,12 +23,10 @@ def dut_names(duts) -> list[str]:
     names = [dut.lower() for dut in duts]
     if not names:
         raise PairError("name at least one pair with --dut")
-    bad = [name for name in names if not NAME.fullmatch(name)]
+    bad = [name for name in names if not DUT_NAME.fullmatch(name)]
     if bad:
         raise PairError(f"pair names {', '.join(bad)} are not made of letters, digits and underscores")
-    if len(set(names)) < len(names):
-        raise PairError(f"pair names repeat: {', '.join(names)}")
-    return names
+    return list(once_each([(name, None) for name in names], "pairs"))
 
 
 def read_pairs(path: Path, names: list[str]) -> dict[str, np.ndarray]:
@@ -104,14 +100,7 @@ def main(argv=None) -> int:
                         help="pair whose vectors end in _NAME; give once for each pair")
     args = parser.parse_args(argv)
 
-    try:
-        figures = measure(args.raw, args.dut)
-    except VectorError as error:
-        print(f"pair: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    return report("pair", lambda: measure(args.raw, args.dut))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Bench raw-file vectors"""
 
 import re
+import sys
 from collections import Counter
 from pathlib import Path
 
@@ -8,8 +9,32 @@ import numpy as np
 from spicelib import RawRead
 
 
+# name a dut as the bench's vector suffix, in lower case
+DUT_NAME = re.compile(r"[a-z0-9_]+")
+
+
 class VectorError(Exception):
     """The raw file does not hold the vectors a measurement needs."""
+
+
+def once_each(duts: list[tuple[str, object]], noun: str) -> dict:
+    """(name, value) pairs as a dict; a name given twice fails."""
+    repeated = sorted(name for name, times in Counter(name for name, _ in duts).items() if times > 1)
+    if repeated:
+        raise VectorError(f"{noun} named more than once: {', '.join(repeated)}")
+    return dict(duts)
+
+
+def report(tag: str, compute) -> int:
+    """Print the figures that compute returns as 'name = value', or its error on stderr with exit status 1."""
+    try:
+        figures = compute()
+    except VectorError as error:
+        print(f"{tag}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
 
 
 def significant(value: float) -> float:

@@ -1,0 +1,60 @@
+"""Shared cases for the bench post scripts"""
+
+import re
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+def dut_options(duts) -> list[str]:
+    return [item for dut in duts for item in ("--dut", dut)]
+
+
+def run_module(module: str, raw: Path, *options: str) -> subprocess.CompletedProcess:
+    """The post script run as the bench runs it, from the project's root."""
+    return subprocess.run([sys.executable, "-m", module, str(raw), *options],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def figures_of(capsys, main, raw: Path, *duts: str) -> tuple[dict[str, float], str]:
+    """Figures and progress of a post script's main run in this process."""
+    status = main([str(raw), *dut_options(duts)])
+    printed = capsys.readouterr()
+    assert status == 0, printed.err
+    return {name: float(value) for name, value in FIGURE.findall(printed.out)}, printed.out
+
+
+# make broken raw files from a good one
+def missing(tmp_path, raw_file):
+    return tmp_path / "absent.raw"
+
+
+def random_bytes(tmp_path, raw_file):
+    path = tmp_path / "random.raw"
+    path.write_bytes(np.random.default_rng(7).bytes(8192))
+    return path
+
+
+def truncated(tmp_path, raw_file):
+    path = tmp_path / "truncated.raw"
+    data = raw_file.read_bytes()
+    path.write_bytes(data[: len(data) // 2])
+    return path
+
+
+def cut_short(tmp_path, raw_file):
+    path = tmp_path / "truncated.raw"
+    path.write_bytes(raw_file.read_bytes()[:-8])
+    return path
+
+
+def not_a_number(tmp_path, raw_file):
+    path = tmp_path / "nan.raw"
+    path.write_bytes(raw_file.read_bytes()[:-8] + struct.pack("<d", float("nan")))
+    return path
