@@ -1,31 +1,18 @@
 """Caps bench against a hand calculation from the kit's MIM values"""
 
-import re
 from pathlib import Path
 
 import pytest
 
 from sg13cells import showcase, sim
 from sg13cells.measure import caps
-from sg13cells.tech.kit import kit_root
+from sg13cells.sizing.differentiator import kit_values
 
 ROOT = Path(__file__).resolve().parents[1]
-MODELS = "libs.tech/ngspice/models"
 DUTS = {"pair": (2, 2), "cocd": (5, 4)}
 CELLS = {"pair": "cmim_1to1_w5", "cocd": "cmim_co_cd"}
 SIDES = {"pair": 5.0, "cocd": 8.1}
 HAND_MARGIN = 0.02
-
-
-def kit_values() -> tuple[float, float]:
-    """Area capacitance (F/um2) of the typical corner and perimeter capacitance (F/um) of the cmim model."""
-    corners = (kit_root() / MODELS / "cornerCAP.lib").read_text()
-    typical = re.search(r"^\.LIB cap_typ\s*$(.*?)^\.ENDL cap_typ", corners, re.M | re.S | re.I)
-    assert typical, "no cap_typ section in cornerCAP.lib"
-    area = re.search(r"cap_carea\s*=\s*([0-9.eE+-]+)", typical.group(1))
-    model = re.search(r"\.model cmim_core C \(.*CJSW=([0-9.eE+-]+)", (kit_root() / MODELS / "capacitors_mod.lib").read_text())
-    assert area and model, "cap_carea or CJSW not found in the kit's model files"
-    return float(area.group(1)), float(model.group(1))
 
 
 def hand_unit(side_um: float) -> float:
