@@ -13,15 +13,18 @@ SPICEINIT = "libs.tech/ngspice/.spiceinit"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
-def header(process: str = "tt", temp: float = 27, vdd: float = 1.2, cap: str = "typ", res: str = "typ") -> str:
-    """Model, temperature and supply lines of one corner, as the benches expect them after their title."""
+def header(process: str = "tt", temp: float = 27, vdd: float = 1.2, cap: str = "typ", res: str = "typ",
+           mismatch: bool = False) -> str:
+    """Model, temperature and supply lines of one corner, as the benches expect them after their title. With
+    mismatch, the MOS section draws each device's own deviation, from the seed of .options seed."""
     if process not in PROCESSES:
         raise ValueError(f"process = {process!r}: one of {', '.join(PROCESSES)}")
     for name, value in (("cap", cap), ("res", res)):
         if value not in ("typ", "bcs", "wcs"):
             raise ValueError(f"{name} = {value!r}: one of typ, bcs, wcs")
     models = kit_root() / MODELS
-    return (f".lib {models / 'cornerMOSlv.lib'} mos_{process}\n"
+    section = f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
+    return (f".lib {models / 'cornerMOSlv.lib'} {section}\n"
             f".lib {models / 'cornerCAP.lib'} cap_{cap}\n"
             f".lib {models / 'cornerRES.lib'} res_{res}\n"
             f".temp {temp:g}\n.param vdd={vdd:g}\n")
@@ -65,15 +68,21 @@ def run_ngspice(deck: str, folder: Path, name: str = "run") -> Path:
     return log
 
 
-def run_spicelib(deck: str, folder: Path, name: str = "run") -> Path:
-    """The same run through spicelib's ngspice interface, for a second simulation path. Returns the raw file.
-    ngspice takes no .meas in this batch mode, so read the raw file."""
+def kit_ngspice():
+    """spicelib's ngspice interface, reading the kit's model libraries as ngspice itself does."""
     from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
     # drop spicelib's default compatibility mode, under which ngspice reads '.lib FILE SECTION' as an include
     class KitNgspice(NGspiceSimulator):
         _compatibility_mode = None
 
+    return KitNgspice
+
+
+def run_spicelib(deck: str, folder: Path, name: str = "run") -> Path:
+    """The same run through spicelib's ngspice interface, for a second simulation path. Returns the raw file.
+    ngspice takes no .meas in this batch mode, so read the raw file."""
+    KitNgspice = kit_ngspice()
     folder = run_folder(folder)
     netlist = folder / f"{name}.net"
     netlist.write_text(deck)

@@ -67,3 +67,60 @@ def test_every_wiring_of_both_gates(gate, i, j):
         # the other two hold the device on for most of a clock phase
         else:
             assert end - begin >= HIGH - (j - i) * TAU, name
+
+
+# gate inputs in the block's netlist
+
+def _block_lines():
+    from sg13cells.blocks import uwb_pg
+
+    text = uwb_pg.NETLIST.read_text()
+    body = text.split(".subckt uwb_pg CLK", 1)[1].split(".ends uwb_pg", 1)[0]
+    return [line.split() for line in body.splitlines()[1:] if line.strip()]
+
+
+def _taps(lines) -> dict[str, tuple[int, bool]]:
+    """Each net reached from CLK through inverters and the delay line: (tap index, inverted against CLK)."""
+    known = {"CLK": (-1, False)}
+    changed = True
+    while changed:
+        changed = False
+        for fields in lines:
+            cell, nets = fields[-1], fields[1:-1]
+            if cell in ("uwb_pg_buffer", "uwb_pg_tap_buffer") and nets[0] in known and nets[1] not in known:
+                index, inverted = known[nets[0]]
+                known[nets[1]] = (index, not inverted)
+                changed = True
+            elif cell == "uwb_pg_delay" and nets[0] in known and nets[1] not in known:
+                # T_k sits k + 1 inverting stages after IN, the first of them the front dummy
+                index, inverted = known[nets[0]]
+                for k, net in enumerate(nets[1:-2]):
+                    known[net] = (k, inverted != (k % 2 == 0))
+                changed = True
+    return known
+
+
+def test_block_gates_follow_the_rule():
+    lines = _block_lines()
+    taps = _taps(lines)
+    gates = [f for f in lines if f[-1] in ("uwb_pg_nand2", "uwb_pg_nor2") and f[0].startswith("Xg")]
+    drives = {f[2]: f[-1] for f in lines if f[-1].startswith(("uwb_pg_mp", "uwb_pg_mn"))}
+    assert len(gates) == 4, f"{len(gates)} shaping gates in the netlist"
+    for fields in gates:
+        name, (first, second, out), gate = fields[0], fields[1:4], fields[-1]
+        (i, invert_i), (j, invert_j) = taps[first], taps[second]
+        kind = "nand" if gate.endswith("nand2") else "nor"
+        print(f"{name}: {kind}({'not ' * invert_i}t{i}, {'not ' * invert_j}t{j}) drives {drives[out]}")
+        assert j > i, name
+        assert (invert_i, invert_j) == RIGHT[kind], name
+        assert drives[out].startswith("uwb_pg_mp" if kind == "nand" else "uwb_pg_mn"), name
+
+
+def test_tap_tracing_sees_a_mirrored_gate():
+    lines = _block_lines()
+    swapped = [f[:1] + [f[2], f[1]] + f[3:] if f[0] == "Xgmn1" else f for f in lines]
+    taps = _taps(swapped)
+    fields = next(f for f in swapped if f[0] == "Xgmn1")
+    (i, invert_i), (j, invert_j) = taps[fields[1]], taps[fields[2]]
+    print(f"swapped Xgmn1: nor({'not ' * invert_i}t{i}, {'not ' * invert_j}t{j})")
+    assert not (j > i and (invert_i, invert_j) == RIGHT["nor"])

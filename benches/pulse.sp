@@ -1,0 +1,22 @@
+uwb_pg pulse testbench, 100 MHz clock into a 50 ohm load
+* Clock: 0 to vdd, 50 ps edges, 50 % duty, first rising edge at 1 ns.
+* Load: R_L = 50 ohm at OUT. LD: a bondwire of 1.5 nH with 0.4 ohm, the skin-effect resistance at 4 GHz
+* of about 1.5 mm of 25 um gold wire.
+* Record: 4 settling periods, then 2 recorded periods, each from a clock edge's mid-swing crossing.
+
+VVDD vdd 0 {vdd}
+VCLK clk 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+XDUT clk out ld vdd 0 uwb_pg
+RL out 0 50
+LBW ld bw 1.5n
+RBW bw 0 0.4
+
+* copy X to the top level, since the raw file keeps only top-level names
+EX x 0 xdut.x 0 1
+
+.control
+set num_threads=1
+tran 1p 61.5n 0 5p
+write pulse.raw v(clk) v(out) v(x) i(vvdd)
+.endc
+.end

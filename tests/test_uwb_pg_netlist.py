@@ -1,0 +1,89 @@
+"""uwb_pg schematic netlist from the design file"""
+
+import copy
+import re
+
+import pytest
+
+from sg13cells.blocks import uwb_pg
+from sg13cells.sizing import design as design_file
+
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim")
+
+
+def subckts(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
+    found = {}
+    for name, ports, body in re.findall(r"^\.subckt (\S+) ([^\n]*)\n(.*?)^\.ends \1$", text, re.M | re.S):
+        found[name] = (ports.split(), [line.split() for line in body.splitlines() if line.strip()])
+    return found
+
+
+def test_committed_netlist_is_the_generated_one():
+    print(f"comparing {uwb_pg.NETLIST} with a fresh netlist of {design_file.DESIGN}")
+    assert uwb_pg.NETLIST.read_text() == uwb_pg.netlist(), \
+        "netlists/uwb_pg.spice is stale: run python -m sg13cells.blocks.uwb_pg --netlist"
+
+
+def test_header_names_the_generator():
+    first = uwb_pg.NETLIST.read_text().splitlines()[0]
+    print(first)
+    assert first.startswith("*") and uwb_pg.COMMAND in first
+
+
+def test_ports_and_no_ideal_element():
+    cells = subckts(uwb_pg.netlist())
+    assert cells["uwb_pg"][0] == ["CLK", "OUT", "LD", "VDD", "VSS"]
+    for name, (_, lines) in cells.items():
+        for fields in lines:
+            assert fields[0][0] in "Xx", f"{name}: {' '.join(fields)} is not a subcircuit or kit device"
+            model = next((f for f in fields[1:] if "=" not in f and (f in KIT_DEVICES or f in cells)), None)
+            assert model, f"{name}: {' '.join(fields)} names no kit device and no subcircuit of the file"
+            if model in cells:
+                assert not any(f.startswith("m=") for f in fields), f"{name}: m= on {fields[0]}"
+                assert len(fields) - 2 == len(cells[model][0]), f"{name}: {fields[0]} pin count"
+    print(f"{len(cells)} subcircuits, every line a kit device or a subcircuit of the file")
+
+
+def test_sizes_come_from_the_design():
+    design = design_file.load()
+    changed = copy.deepcopy(design)
+    changed["mp2"]["nf"] = design["mp2"]["nf"] + 2
+    lines = subckts(uwb_pg.netlist(changed))["uwb_pg_mp2"][1]
+    widths = [f for f in lines[0] if f.startswith(("w=", "ng="))]
+    print(f"mp2 with nf {changed['mp2']['nf']}: {' '.join(widths)}")
+    assert f"ng={changed['mp2']['nf']}" in widths
+
+
+@pytest.mark.parametrize("part, key", [("mn1", None), ("nand2", "wn"), ("caps", "c_d_units"), ("delay", "stages")])
+def test_a_missing_size_fails(part, key):
+    design = copy.deepcopy(design_file.load())
+    if key is None:
+        del design[part]
+    else:
+        del design[part][key]
+    with pytest.raises(ValueError, match=part):
+        uwb_pg.netlist(design)
+
+
+def test_too_short_a_delay_line_fails():
+    design = copy.deepcopy(design_file.load())
+    design["delay"]["stages"] = 3
+    with pytest.raises(ValueError, match="stages"):
+        uwb_pg.netlist(design)
+
+
+def test_a_missing_design_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        design_file.load(tmp_path / "absent.toml")
+
+
+def test_co_sits_between_x_and_n():
+    # C_o from X to node N (pin LD) and C_d from N to OUT; C_o in series with the bondwire was finding 1
+    cells = subckts(uwb_pg.netlist())
+    caps = [f for f in cells["uwb_pg"][1] if f[-1] == "uwb_pg_caps"]
+    assert len(caps) == 1
+    pins = dict(zip(cells["uwb_pg_caps"][0], caps[0][1:-1]))
+    print(f"C_o (TA) {pins['TA']} to {pins['N']}, C_d (TB) {pins['TB']} to {pins['N']}")
+    assert pins == {"TA": "X", "TB": "OUT", "N": "LD"}
+    drains = {f[1] for f in cells["uwb_pg"][1] if f[-1] in ("uwb_pg_mp1", "uwb_pg_mp2", "uwb_pg_mn1", "uwb_pg_mn2")}
+    assert drains == {"X"}
