@@ -6,7 +6,7 @@ CONFIGS := signoff/primitives.toml
 
 RING_CELLS := nmos_ptap_ring pmos_ntap_ring inv_2l_ptap_ring pair_id_w1_nf4 pair_id_w2_nf8 pair_cc_w1_nf4 pair_cc_w2_nf8 pair_id_pmos_w1_nf4 pair_cc_pmos_w1_nf4 mirror_nmos_x1 mirror_pmos_x1x2
 
-.PHONY: all venv gds png ring-check signoff test pytest clean
+.PHONY: all venv gds png ring-check signoff test pytest clean netlist sizing
 
 all: gds signoff
 
@@ -35,6 +35,18 @@ ring-check: gds
 signoff: gds
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# uwb_pg's schematic netlist from designs/uwb_pg.toml
+netlist: $(PY)
+	$(PY) -m sg13cells.blocks.uwb_pg --netlist
+
+# Size C_d, C_o and the delay stage, write them into designs/uwb_pg.toml and the tables of doc/sizing.md,
+# then the netlist. About 90 ngspice runs; WORKERS of them at a time.
+WORKERS ?= 4
+sizing: $(PY)
+	$(PY) -m sg13cells.sizing.differentiator --write --doc doc/sizing.md
+	$(PY) -m sg13cells.sizing.delay --workers $(WORKERS) --write --doc doc/sizing.md
+	$(PY) -m sg13cells.blocks.uwb_pg --netlist
 
 pytest: $(PY)
 	$(PY) -m pytest -q

@@ -24,33 +24,40 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
        14.0 ohm at 4 GHz against 23.7 ohm from equation (1).
      - high
      - C_o sits between the drains X and node N; L_d and C_d both hang from N.
-     - not built; pending ``brief:sizing:differentiator``, ``brief:acceptance:rlc_ac_vs_equation1``
+     - ``tests/test_differentiator.py::test_old_network_is_not_ours`` (13.97 ohm for the old network),
+       ``::test_equation_one_at_4_ghz`` (23.72 ohm), ``::test_ngspice_ac_against_the_formulas`` (ngspice
+       ``.ac`` against both formulas); ``tests/test_uwb_pg_netlist.py::test_co_sits_between_x_and_n``
    * - 2
      - Taps one FO4 (85 ps) apart match no lobe spacing of the 5th-derivative current; four triangles
        85 ps apart peak near 6.3 GHz, above 5.1 GHz at every corner.
      - high
      - Aim at 135 to 150 ps a tap at tt; sizing aims at the network's fpeak.
-     - not built; pending ``brief:sizing:delay_stages``. The showcase chain's inv_2l stage is
-       58.8 / 72.7 ps (fall / rise) at tt on its extracted layout (``doc/primitives.md``).
+     - ``python -m sg13cells.sizing.delay`` sweeps the stage for the network's fpeak (``doc/sizing.md``):
+       125.6 ps a stage at tt on the schematic, fpeak 4.065 GHz;
+       ``tests/test_delay_sizing.py::test_stage_delay_against_ngspice_meas``
    * - 3
      - With C_d following the cap corner the tt fpeak window is 3.93 to 4.09 GHz; MIM-set delay spans
        1.39x to 0.72x, wider than 5.1 / 3.1.
      - high
      - Keep the MIM-set share of a tap small; a trim only as a stored factory code.
-     - not built; pending ``uwb_pg:*``
+     - ``doc/sizing.md``, fpeak by cause: the MIM corner alone moves fpeak by 0.996 and 1.008 times,
+       since no stage delay depends on a MIM load; the block's rows stay pending ``uwb_pg:*``
    * - 4
      - A trim searched by the bench absorbs one stage's doubled L, so the delay fault goes uncaught.
      - medium
      - One code per process corner, chosen at 27 C and stored in ``designs/uwb_pg.toml``; benches
        read it and never search.
-     - not built; pending ``brief:fault:delay_stage_double_l``
+     - ``doc/sizing.md``, Trim: no trim is needed on the schematic, so there is no code to search; the
+       fault stays pending ``brief:fault:delay_stage_double_l``
    * - 5
      - The widths the swing needs leak about 3 uA at ff_bcs_hot against the 2 uA row; the 1 MHz
        stretch row needs about 0.3 uA.
      - high
      - A per-part off-width and leakage table against both; X floats, so the shaping path leaks
        through one PMOS and one NMOS in series.
-     - not built; pending ``uwb_pg:*``
+     - the leakage table by part in ``doc/sizing.md`` (1.37 uA at ff_bcs_hot: meets 2 uA, not 0.3 uA);
+       ``tests/test_delay_sizing.py::test_leakage_by_part_against_the_hold_bench``,
+       ``::test_inverter_leakage_against_off_width``
    * - 6
      - Single-inverter stages alternate fall and rise delays, so any skew over 4 % fails a 2 % match.
      - high
@@ -104,8 +111,8 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
        the written gate rule invited one.
      - high
      - NAND2 (t_i, not t_j) and NOR2 (not t_i, t_j), j > i; ``fall_ratio`` held at 0.1 or less.
-     - ``tests/test_gate_rule.py`` (every wiring of both gates); goal pending
-       ``uwb_pg:goals:falling_edge_pp_ratio``
+     - ``tests/test_gate_rule.py`` (every wiring of both gates, and the four gates of
+       ``netlists/uwb_pg.spice``); goal pending ``uwb_pg:goals:falling_edge_pp_ratio``
    * - 14
      - The Verilog-A model's linear filter pulses, inverted, on each falling edge and still passes a
        test of fpeak, vpp and energy.

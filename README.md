@@ -5,8 +5,9 @@ NOR2 gates, guard rings, chains of matched delay stages, interdigitated and comm
 differential pairs, current mirrors, and common-centroid arrays of MIM capacitors. You call a generator with the sizes you
 want and get a cell that holds its laygo2 layout, its ports and a schematic netlist written from the
 intended connectivity. The layouts are drawn on the project's own templates and grids for
-sg13_lv_nmos, sg13_lv_pmos and cap_cmim, with no kit PCell, and are written to GDS through klayout.db. The
-library will later build `uwb_pg`, a 1.2 V impulse-radio UWB pulse generator (`doc/uwb_pg.md`).
+sg13_lv_nmos, sg13_lv_pmos and cap_cmim, with no kit PCell, and are written to GDS through klayout.db. From the
+library the project builds `uwb_pg`, a 1.2 V impulse-radio UWB pulse generator (`doc/uwb_pg.md`). Its
+schematic netlist and sizing exist (`doc/sizing.md`); its layout, benches and views do not yet.
 
 ```python
 from sg13cells.primitives import delay_chain, mirror, mos, pair_common_centroid, ptap_ring
@@ -48,6 +49,8 @@ built yet is listed there too.
 | `make png` | build/png/CELL.png, each cell drawn with the kit's layer view (`scripts/png.py` under `klayout -zz`) |
 | `make ring-check` | the guard-ring continuity check on every ringed showcase cell (`python -m sg13cells.checks.ring`) |
 | `make signoff` | `signoff run` for each configuration in `signoff/`, then `signoff/pending` |
+| `make netlist` | `netlists/uwb_pg.spice` from `designs/uwb_pg.toml` |
+| `make sizing` | C_d, C_o and the delay stage of `uwb_pg` into `designs/uwb_pg.toml` and the tables of `doc/sizing.md`, then the netlist (about 90 ngspice runs, `WORKERS=4` at a time) |
 
 ## Measured times
 
@@ -75,8 +78,12 @@ beside it; in the working tree it passed.
 | `sg13cells/primitives/` | one generator a file: inverter, nand2, nor2, mos, ptap_ring, ntap_ring, delay_chain, pair_interdigitated, pair_common_centroid, mirror, cmim_array; `matched.py` draws the pairs' and mirrors' shared row |
 | `sg13cells/export/` | GDS through klayout.db, `.subckt` text from intended connectivity |
 | `sg13cells/checks/ring.py` | the guard-ring continuity check |
-| `sg13cells/measure/` | the post scripts of the benches in `benches/`: `chain`, `pair` (for `pair_id` and `pair_cc`), `mirror`, `caps` |
+| `sg13cells/measure/` | the post scripts of the benches in `benches/`: `chain`, `pair` (for `pair_id` and `pair_cc`), `mirror`, `caps`, and `pulse` and `hold` for the `uwb_pg` testbenches |
 | `sg13cells/sim.py` | corner headers and ngspice runs for the project's own simulations |
+| `sg13cells/sizing/` | `differentiator.py` (equation (1) in sympy and lcapy, C_d and C_o), `delay.py` (stage sweeps through spicelib, corners, leakage), `design.py` (the design file) |
+| `sg13cells/blocks/uwb_pg.py` | the schematic netlist of `uwb_pg` from its design file |
+| `designs/uwb_pg.toml` | every device size of `uwb_pg`, partly written by the sizing commands |
+| `netlists/uwb_pg.spice` | the generated schematic netlist of `uwb_pg` |
 | `sg13cells/showcase.py` | the cells signed off in `signoff/primitives.toml` |
-| `doc/` | `primitives.md`, `uwb_pg.md`, and `design_review.rst`, the review table |
+| `doc/` | `primitives.md`, `uwb_pg.md`, `sizing.md`, and `design_review.rst`, the review table |
 | `tests/cases/`, `tests/faults/` | test inputs the project writes, and the planted faults |

@@ -1,10 +1,20 @@
-# uwb_pg: the pulse generator (not built yet)
+# uwb_pg: the pulse generator (schematic only)
 
 `uwb_pg` makes one 7th-derivative Gaussian pulse on each rising clock edge, at 1.2 V. Its limits are
-the locked specification (`signoff/uwb_pg.limits.toml`). No part of the block is built yet, and every
-row, view and fault of it stands on `signoff/pending`. This page gives the rules its parts must keep
-once they are built, each with the pending row that stands for it until then. Findings are those of
-the design review table (`doc/design_review.rst`).
+the locked specification (`signoff/uwb_pg.limits.toml`). So far the block exists as a schematic
+netlist, `netlists/uwb_pg.spice`, written by `python -m sg13cells.blocks.uwb_pg --netlist` from the
+sizes in `designs/uwb_pg.toml`. `doc/sizing.md` explains those sizes and gives the schematic's figures
+at every corner. The layout, the signoff benches, the views and the faults are not built, and every
+row of the block stands on `signoff/pending`. This page gives the rules its parts must keep, each with
+the pending row that stands for it until then. Findings are those of the design review table
+(`doc/design_review.rst`).
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | 1.2 V clock; one pulse follows each rising edge |
+| OUT | out | pulse into an external 50 ohm load |
+| LD | inout | node N; tie it to ground through the bondwire (1.5 nH) |
+| VDD, VSS | supply | 1.2 V and ground |
 
 ## Circuit
 
@@ -23,8 +33,8 @@ taps and j > i, wire them as follows:
 
 The mirrored wirings, NAND2 (not t_i, t_j) and NOR2 (t_i, not t_j), fire the same pulse after the
 falling edge instead. `tests/test_gate_rule.py` steps an event model of the taps through every wiring
-of both gates and holds this table. Once the block's netlist exists, the same test reads the shaping
-gates' inputs from it.
+of both gates and holds this table, and it traces the four shaping gates of `netlists/uwb_pg.spice`
+back to the clock to check that they keep it.
 
 ## Benches
 
