@@ -1,11 +1,13 @@
 """Differentiator sizing of uwb_pg"""
 
+import re
 import tomllib
 from dataclasses import replace
 
 import pytest
 
-from sg13cells.measure.vectors import VectorError
+from sg13cells import sim
+from sg13cells.measure.vectors import VectorError, read as read_vectors
 from sg13cells.sizing import design
 from sg13cells.sizing import differentiator as diff
 
@@ -139,3 +141,42 @@ def test_incomplete_design_fails(tmp_path, table, key, message):
     print(f"design without {f'{table}.{key}' if key else f'[{table}]'}")
     with pytest.raises(diff.DesignError, match=message):
         diff.shaping_devices(path)
+
+
+def test_time_responses_against_an_ngspice_transient(tmp_path, unit):
+    # drive the full network with the same 5th-derivative Gaussian current in the time domain
+    # Write the powers as products, because ngspice's ** drops the sign of a negative base: u**3 is |u|**3.
+    network = diff.Network(c_o=10 * unit, c_d=8 * unit, c_x=C_X_TRIAL)
+    sigma, delay = 101e-12, 2e-9
+    waves = diff.time_responses(network, sigma, delay=delay)
+    numpy_ratio = {node: diff.peak_to_peak(waves[node]) / diff.peak_to_peak(waves["current"]) for node in ("out", "x")}
+
+    n = network
+    u = f"((time - {delay:.9g}) / {sigma:.9g})"
+    deck = ("uwb_pg differentiator, transient of the full network\n"
+            f"B1 0 drive i = -1e-3 * {u} * ({u} * {u} * ({u} * {u} - 10) + 15) * exp(-0.5 * {u} * {u})\n"
+            "VI drive x 0\n"
+            f"Cx x 0 {n.c_x:.9g}\nCo x n {n.c_o:.9g}\nCbp n 0 {n.c_bp:.9g}\n"
+            f"Ld n b {n.l_d:.9g}\nRbw b 0 {n.r_bw:.9g}\nCd n out {n.c_d:.9g}\nRL out 0 {n.r_l:.9g}\n"
+            ".control\nset num_threads=1\ntran 0.2p 6n 0 0.2p uic\nwrite tran.raw v(out) v(x) i(vi)\n.endc\n.end\n")
+    sim.run_ngspice(deck, tmp_path / "tran", "tran")
+    found = read_vectors(tmp_path / "tran" / "tran.raw", ["time", "v(out)", "v(x)", "i(vi)"], diff.NO_FOREIGN)
+    current = diff.peak_to_peak(found["i(vi)"])
+    for node in ("out", "x"):
+        ratio = diff.peak_to_peak(found[f"v({node})"]) / current
+        print(f"V({node}) pp / I pp: ngspice {ratio:.3f} ohm, inverse FFT {numpy_ratio[node]:.3f} ohm")
+        assert ratio == pytest.approx(numpy_ratio[node], rel=0.02)
+
+
+def test_cx_against_a_ramp_in_time(tmp_path):
+    # ramp X from 0.5 to 0.7 V in 1 ns with the devices off: the source then carries C_x x 0.2 V / 1 ns
+    c_x = diff.measure_cx(tmp_path / "ac")
+    deck = diff.drain_deck(diff.shaping_devices(), 1.2)
+    deck = deck.replace("vx x 0 dc {vdd/2} ac 1", "vx x 0 pwl(0 0.5 1n 0.5 2n 0.7 3n 0.7)")
+    deck = deck[:deck.index(".control")] + (".control\nset num_threads=1\ntran 1p 3n 0 1p\n"
+                                             "meas tran charge integ i(vx) from=1n to=2n\n.endc\n.end\n")
+    log = sim.run_ngspice(deck, tmp_path / "ramp", "ramp").read_text()
+    charge = float(re.search(r"^charge\s*=\s*(\S+)", log, re.M).group(1))
+    ramp = abs(charge) / 0.2
+    print(f"C_x from the ac run {c_x * 1e15:.2f} fF, from the 0.5 to 0.7 V ramp {ramp * 1e15:.2f} fF")
+    assert ramp == pytest.approx(c_x, rel=0.1)

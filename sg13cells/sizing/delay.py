@@ -184,6 +184,17 @@ def tap_times(raw_path: Path, vdd: float, period: float = PERIOD) -> list[float]
     return found
 
 
+def x_level(raw_path: Path, vdd: float, period: float = PERIOD) -> float:
+    """V(x) at the last complete rising clock edge, where X rests between pulses."""
+    raw = RawRead(raw_path, verbose=False)
+    time = np.abs(np.asarray(raw.get_trace("time").get_wave(), dtype=float))
+    clock = [t for t, direction in crossings(time, raw.get_trace("v(clk)").get_wave(), vdd / 2) if direction > 0]
+    clock = [t for t in clock if t + period <= time[-1] * (1 + 1e-9)]
+    if not clock:
+        raise SizingError(f"{raw_path}: no complete clock period")
+    return float(np.interp(clock[-1], time, np.asarray(raw.get_trace("v(x)").get_wave(), dtype=float)))
+
+
 def pulse_figures(raw: Path, vdd: float) -> dict[str, float]:
     """The figures of the pulse bench's post script for one raw file."""
     done = subprocess.run([sys.executable, "-m", "sg13cells.measure.pulse", str(raw), "--period", f"{PERIOD:g}",
@@ -202,8 +213,8 @@ def simulate(jobs: list[tuple[str, dict, Corner]], workers: int, runs: Path = RU
     raws = run_all(jobs, workers, runs)
     results = []
     for name, design, corner in jobs:
-        result = Result(name, corner.name, dict(design["delay"]), pulse_figures(raws[name], corner.vdd),
-                        tap_times(raws[name], corner.vdd))
+        figures = dict(pulse_figures(raws[name], corner.vdd), x_rest_v=x_level(raws[name], corner.vdd))
+        result = Result(name, corner.name, dict(design["delay"]), figures, tap_times(raws[name], corner.vdd))
         print(f"  {name}: fpeak {result.figures['fpeak_ghz']:.3f} GHz, stage {result.stage_delay_ps:.1f} ps, "
               f"vpp {result.figures['vpp_mv']:.0f} mV", flush=True)
         results.append(result)
@@ -479,8 +490,8 @@ def _off_width(raw, names, index, instance_fields, cells, vdd) -> dict:
 
 def corner_table(results: list[Result], hold: dict | None = None) -> str:
     head = ("| corner | stage delay (ps) | stage rising / falling (ps) | fpeak (GHz) | vpp (mV) | bw10 (MHz) | "
-            "energy (pJ) | fall ratio | X drift (mV) |")
-    rule = "|---|---|---|---|---|---|---|---|---|"
+            "energy (pJ) | fall ratio | X at rest (V) | X drift (mV) |")
+    rule = "|---|---|---|---|---|---|---|---|---|---|"
     if hold is not None:
         head += " held low / high (uA) |"
         rule += "---|"
@@ -490,7 +501,7 @@ def corner_table(results: list[Result], hold: dict | None = None) -> str:
         f = r.figures
         line = (f"| {r.corner} | {r.stage_delay_ps:.1f} | {np.mean(delays[0::2]):.1f} / {np.mean(delays[1::2]):.1f} | "
                 f"{f['fpeak_ghz']:.3f} | {f['vpp_mv']:.0f} | {f['bw10_mhz']:.0f} | {f['energy_pj']:.2f} | "
-                f"{f['fall_ratio']:.4f} | {f['x_drift_mv']:.2f} |")
+                f"{f['fall_ratio']:.4f} | {f['x_rest_v']:.3f} | {f['x_drift_mv']:.2f} |")
         if hold is not None:
             line += f" {hold[r.corner]['idd_low_ua']:.3f} / {hold[r.corner]['idd_high_ua']:.3f} |"
         lines.append(line)
