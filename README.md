@@ -63,6 +63,7 @@ Taken on this machine on 2026-12-22 (`nproc` gives 8; the budgets assume 2 cores
 | `make gds`, 22 cells | 1.7 s | 60 s | commit 2efd6c3 |
 | pytest, 521 tests (inside that `.ci/run`) | 35 s | 5 min | commit 2efd6c3 |
 | `signoff run signoff/primitives.toml` | 22.2 s | 10 min | commit 2efd6c3 |
+| `make sizing`, 4 workers | 2 min 47 s | | commit be76f3d |
 
 In the `.ci/run` of commit 2efd6c3 (signoff 1.6c) the signoff run spent 11 s on the faults `ring_gap`
 and `mirror_m1_spacing` and 9 s on the benches `chain`, `pair_id`, `pair_cc`, `mirror` and `caps` at 7
