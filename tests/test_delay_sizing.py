@@ -42,6 +42,19 @@ def test_choose_breaks_a_tie_by_the_smaller_skew(reverse):
     assert chosen.name == "even"
 
 
+@pytest.mark.parametrize("peaks", [(3.80, 3.88), (4.07, 4.20)])
+def test_an_aim_outside_the_sweep_fails(peaks):
+    found = [result(f"r{k}", peak) for k, peak in enumerate(peaks)]
+    print(f"sweep {peaks} GHz, aim 3.976 GHz")
+    with pytest.raises(delay.SizingError, match="widen the sweep"):
+        delay.choose(found, 3.976)
+
+
+def test_an_aim_just_inside_the_tolerance_is_met():
+    chosen = delay.choose([result("edge", 3.976 * 1.019)], 3.976)
+    assert chosen.name == "edge"
+
+
 def test_choose_with_nothing_fails():
     with pytest.raises(delay.SizingError):
         delay.choose([])

@@ -228,11 +228,19 @@ def candidates(design: dict) -> list[dict]:
             for wn in STAGE_WN for ratio in STAGE_RATIO]
 
 
+# how far from its aim the chosen fpeak may lie before the sweep counts as missing the aim
+AIM_TOLERANCE = 0.02
+
+
 def choose(results: list[Result], target: float = TARGET_GHZ) -> Result:
     """The result whose fpeak lies nearest the target; of two equally near, the one with the smaller spread
-    between its rising and falling stage delays."""
+    between its rising and falling stage delays. A target outside the sweep's reach fails."""
     if not results:
         raise SizingError("no sweep result to choose from")
+    peaks = [r.figures["fpeak_ghz"] for r in results]
+    if min(abs(p / target - 1) for p in peaks) > AIM_TOLERANCE:
+        raise SizingError(f"no stage of the sweep comes within {AIM_TOLERANCE:.0%} of {target:.3f} GHz "
+                          f"(fpeak {min(peaks):.3f} to {max(peaks):.3f} GHz): widen the sweep")
 
     def key(result: Result):
         delays = result.stage_delays_ps

@@ -50,7 +50,7 @@ TOLERANCE = 0.005
 # limits of the C_o choice
 SHARE_MIN = 0.9
 
-# Size C_o at the tt output that leaves 250 mV at ss_bcs_hot, since the schematic's vpp there is about 0.54
+# Size C_o at the tt output that leaves 250 mV at ss_bcs_hot, since the schematic's vpp there is about 0.53
 # times its tt value. Keep X within 0.6 +- 0.25 V, so that the conducting device keeps |Vds| >= 0.35 V.
 OUTPUT_PP = 0.5
 SWING_MAX = 0.5

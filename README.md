@@ -58,10 +58,10 @@ Taken on this machine on 2026-12-22 (`nproc` gives 8; the budgets assume 2 cores
 
 | step | wall time | budget | run |
 |---|---|---|---|
-| `.ci/run`, clean clone, empty HOME, venv included | 1 min 30 s | 50 min | commit 2efd6c3 |
+| `.ci/run`, clean clone, empty HOME, venv included | 2 min 15 s | 50 min | commit 2ac52e6 |
 | `make venv` from nothing | 29.8 s | | commit 25b64cf |
 | `make gds`, 22 cells | 1.7 s | 60 s | commit 2efd6c3 |
-| pytest, 521 tests (inside that `.ci/run`) | 35 s | 5 min | commit 2efd6c3 |
+| pytest, 625 tests (inside that `.ci/run`) | 74 s | 5 min | commit 2ac52e6 |
 | `signoff run signoff/primitives.toml` | 22.2 s | 10 min | commit 2efd6c3 |
 | `make sizing`, 4 workers | 2 min 47 s | | commit be76f3d |
 
