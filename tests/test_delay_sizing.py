@@ -220,3 +220,13 @@ def test_off_width_follows_the_clock(tmp_path):
     assert taps["low"]["Xtap0"] == {"nmos": 0.0, "pmos": size["wp"] * size["nf"]}
     assert taps["low"]["Xtap1"] == {"nmos": size["wn"] * size["nf"], "pmos": 0.0}
     assert taps["high"]["Xtap0"] == {"nmos": size["wn"] * size["nf"], "pmos": 0.0}
+
+
+def test_x_level_at_the_last_complete_edge(tmp_path):
+    # X ramps 0.1 V a ns; the last clock edge whose period fits a 21.5 ns run crosses 0.6 V at 11.01 ns
+    deck = ("X at rest\nVCLK clk 0 pulse(0 1.2 1n 20p 20p 4.98n 10n)\nVX x 0 pwl(0 0 30n 3)\n"
+            ".control\nset num_threads=1\ntran 1p 21.5n 0 5p\nwrite rest.raw v(clk) v(x)\n.endc\n.end\n")
+    sim.run_ngspice(deck, tmp_path / "run", "rest")
+    level = delay.x_level(tmp_path / "run" / "rest.raw", 1.2)
+    print(f"X at the last complete edge: {level:.4f} V")
+    assert level == pytest.approx(1.101, abs=0.001)

@@ -165,15 +165,20 @@ def run_all(jobs: list[tuple[str, dict, Corner]], workers: int = 2, runs: Path =
     return raws
 
 
-def tap_times(raw_path: Path, vdd: float, period: float = PERIOD) -> list[float]:
-    """Crossing times of taps t0..t4 through vdd/2 after the last complete rising clock edge, in ps."""
+def last_edge(raw_path: Path, vdd: float, period: float = PERIOD):
+    """The raw file, its time axis and the last rising clock edge whose period the run completes."""
     raw = RawRead(raw_path, verbose=False)
     time = np.abs(np.asarray(raw.get_trace("time").get_wave(), dtype=float))
     clock = [t for t, direction in crossings(time, raw.get_trace("v(clk)").get_wave(), vdd / 2) if direction > 0]
     clock = [t for t in clock if t + period <= time[-1] * (1 + 1e-9)]
     if not clock:
         raise SizingError(f"{raw_path}: no complete clock period")
-    start = clock[-1]
+    return raw, time, clock[-1]
+
+
+def tap_times(raw_path: Path, vdd: float, period: float = PERIOD) -> list[float]:
+    """Crossing times of taps t0..t4 through vdd/2 after the last complete rising clock edge, in ps."""
+    raw, time, start = last_edge(raw_path, vdd, period)
     found = []
     for k in range(5):
         edges = [t for t, _ in crossings(time, raw.get_trace(f"v(xdut.t{k})").get_wave(), vdd / 2)
@@ -186,13 +191,8 @@ def tap_times(raw_path: Path, vdd: float, period: float = PERIOD) -> list[float]
 
 def x_level(raw_path: Path, vdd: float, period: float = PERIOD) -> float:
     """V(x) at the last complete rising clock edge, where X rests between pulses."""
-    raw = RawRead(raw_path, verbose=False)
-    time = np.abs(np.asarray(raw.get_trace("time").get_wave(), dtype=float))
-    clock = [t for t, direction in crossings(time, raw.get_trace("v(clk)").get_wave(), vdd / 2) if direction > 0]
-    clock = [t for t in clock if t + period <= time[-1] * (1 + 1e-9)]
-    if not clock:
-        raise SizingError(f"{raw_path}: no complete clock period")
-    return float(np.interp(clock[-1], time, np.asarray(raw.get_trace("v(x)").get_wave(), dtype=float)))
+    raw, time, start = last_edge(raw_path, vdd, period)
+    return float(np.interp(start, time, np.asarray(raw.get_trace("v(x)").get_wave(), dtype=float)))
 
 
 def pulse_figures(raw: Path, vdd: float) -> dict[str, float]:
