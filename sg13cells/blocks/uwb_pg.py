@@ -17,47 +17,34 @@ LOBES = [("mp1", "pmos", "nand2", 0), ("mn1", "nmos", "nor2", 1), ("mp2", "pmos"
          ("mn2", "nmos", "nor2", 3)]
 
 
-def _sizes(table: dict, keys: tuple[str, ...], part: str) -> dict:
-    missing = [key for key in keys if key not in table]
-    if missing:
-        raise ValueError(f"designs/uwb_pg.toml [{part}] lacks {', '.join(missing)}")
-    return {key: table[key] for key in keys}
-
-
-def _table(design: dict, part: str) -> dict:
-    if part not in design:
-        raise ValueError(f"designs/uwb_pg.toml has no [{part}] table")
-    return design[part]
-
-
 def parts(design: dict) -> dict:
     """The primitive cells of the block, named uwb_pg_PART, from the design's sizes."""
     cells = {}
 
     # buffers and the delay line
     for part in ("buffer", "tap_buffer"):
-        size = _sizes(_table(design, part), ("wn", "wp", "l", "nf"), part)
+        size = design_file.sizes(design, part, ("wn", "wp", "l", "nf"))
         cells[part] = inverter.make(**size, name=f"uwb_pg_{part}")
-    size = _sizes(_table(design, "delay"), ("stages", "wn", "wp", "l", "nf"), "delay")
+    size = design_file.sizes(design, "delay", ("stages", "wn", "wp", "l", "nf"))
     if size["stages"] < 4:
         raise ValueError(f"designs/uwb_pg.toml [delay] stages = {size['stages']}: the four lobes need at least 4")
     cells["delay"] = delay_chain.make(**size, name="uwb_pg_delay")
 
     # shaping gates
     for part, maker in (("nand2", nand2), ("nor2", nor2)):
-        size = _sizes(_table(design, part), ("wn", "wp", "l"), part)
+        size = design_file.sizes(design, part, ("wn", "wp", "l"))
         cells[part] = maker.make(**size, name=f"uwb_pg_{part}")
 
     # shaping devices, each in the ring of its bulk
     for part, kind, _, _ in LOBES:
-        size = _sizes(_table(design, part), ("w", "l", "nf"), part)
+        size = design_file.sizes(design, part, ("w", "l", "nf"))
         rail = "VDD" if kind == "pmos" else "VSS"
         device = mos.make(kind, w=size["w"], l=size["l"], nf=size["nf"], bulk=rail)
         ring = ntap_ring if kind == "pmos" else ptap_ring
         cells[part] = ring.surround(device, rail, name=f"uwb_pg_{part}")
 
     # C_o (A, X to N) and C_d (B, OUT to N) in one array
-    caps = _sizes(_table(design, "caps"), ("unit_um", "c_o_units", "c_d_units"), "caps")
+    caps = design_file.sizes(design, "caps", ("unit_um", "c_o_units", "c_d_units"))
     cells["caps"] = cmim_array.make(w=caps["unit_um"], l=caps["unit_um"],
                                     units=(caps["c_o_units"], caps["c_d_units"]), name="uwb_pg_caps")
     return cells
@@ -65,7 +52,7 @@ def parts(design: dict) -> dict:
 
 def top_lines(design: dict) -> list[str]:
     """Instance lines of the top cell. Net X is the shaping devices' drains, LD is node N."""
-    stages = _table(design, "delay")["stages"]
+    stages = design_file.sizes(design, "delay", ("stages",))["stages"]
     lines = [
         "Xbuffer0 CLK clk_b VDD VSS uwb_pg_buffer",
         "Xbuffer1 clk_b clk_d VDD VSS uwb_pg_buffer",

@@ -63,8 +63,7 @@ SHAPING = {"mp1": "sg13_lv_pmos", "mp2": "sg13_lv_pmos", "mn1": "sg13_lv_nmos", 
 NO_FOREIGN = r"(?!)"
 
 
-class DesignError(ValueError):
-    """The design file lacks a table or a value the sizing needs."""
+DesignError = design.DesignError
 
 
 # MIM unit
@@ -281,11 +280,7 @@ class Device:
 
 
 def _number(data: dict, table: str, key: str, path: Path) -> float:
-    if table not in data or not isinstance(data[table], dict):
-        raise DesignError(f"{path}: no table [{table}]")
-    if key not in data[table]:
-        raise DesignError(f"{path}: table [{table}] has no key '{key}'")
-    value = data[table][key]
+    value = design.sizes(data, table, (key,), path)[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
         raise DesignError(f"{path}: [{table}] {key} = {value!r} is not a positive number")
     return float(value)
