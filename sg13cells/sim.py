@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+from contextlib import contextmanager
 from pathlib import Path
 
 from .tech.kit import kit_file, kit_root
@@ -54,6 +55,19 @@ def ngspice_env() -> dict:
     return dict(os.environ, PDK=kit_root().name, OMP_NUM_THREADS="1")
 
 
+@contextmanager
+def ngspice_environment():
+    """This process's environment set for ngspice while the block runs, for tools that start ngspice
+    themselves (spicelib) and take no environment of their own."""
+    saved = dict(os.environ)
+    os.environ.update(ngspice_env())
+    try:
+        yield
+    finally:
+        os.environ.clear()
+        os.environ.update(saved)
+
+
 def run_ngspice(deck: str, folder: Path, name: str = "run") -> Path:
     """ngspice -b on a deck in its own folder; a non-zero exit or an error line fails. Returns the log."""
     folder = run_folder(folder)
@@ -86,13 +100,8 @@ def run_spicelib(deck: str, folder: Path, name: str = "run") -> Path:
     folder = run_folder(folder)
     netlist = folder / f"{name}.net"
     netlist.write_text(deck)
-    saved = dict(os.environ)
-    os.environ.update(ngspice_env())
-    try:
+    with ngspice_environment():
         code = KitNgspice.run(netlist, cwd=folder, exe_log=True)
-    finally:
-        os.environ.clear()
-        os.environ.update(saved)
     log = netlist.with_suffix(".log")
     text = log.read_text() if log.exists() else ""
     if code or re.search(r"^\s*(Error|ERROR)\b", text, re.M):

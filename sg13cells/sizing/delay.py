@@ -3,12 +3,9 @@
 import argparse
 import copy
 import math
-import os
 import re
-import subprocess
 import sys
 import tomllib
-from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -17,7 +14,9 @@ from spicelib import RawRead
 
 from .. import sim
 from ..blocks import uwb_pg as block
+from ..measure import hold, pulse
 from ..measure.chain import crossings
+from ..measure.vectors import VectorError
 from . import design as design_file
 
 ROOT = design_file.ROOT
@@ -114,17 +113,6 @@ def pulse_deck(corner: Corner, netlist: Path) -> str:
     return sim.assemble(deck[:control.start()] + cards + deck[control.end():], corner.header(), [netlist])
 
 
-@contextmanager
-def _ngspice_environment():
-    saved = dict(os.environ)
-    os.environ.update(sim.ngspice_env())
-    try:
-        yield
-    finally:
-        os.environ.clear()
-        os.environ.update(saved)
-
-
 def run_all(jobs: list[tuple[str, dict, Corner]], workers: int = 2, runs: Path = RUNS) -> dict[str, Path]:
     """Run the pulse bench for each (name, design, corner) through spicelib's SimRunner. Each worker has its
     own run folder and runs one ngspice at a time; returns each job's raw file."""
@@ -141,7 +129,7 @@ def run_all(jobs: list[tuple[str, dict, Corner]], workers: int = 2, runs: Path =
 
     # deal the jobs round the workers
     raws = {}
-    with _ngspice_environment():
+    with sim.ngspice_environment():
         for k, (name, design, corner) in enumerate(jobs):
             folder = folders[k % workers]
             netlist = folder / f"{name}.spice"
@@ -197,15 +185,13 @@ def x_level(raw_path: Path, vdd: float, period: float = PERIOD) -> float:
 
 def pulse_figures(raw: Path, vdd: float) -> dict[str, float]:
     """The figures of the pulse bench's post script for one raw file."""
-    done = subprocess.run([sys.executable, "-m", "sg13cells.measure.pulse", str(raw), "--period", f"{PERIOD:g}",
-                           "--pulses", str(RECORDED), "--vdd", f"{vdd:g}"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=300)
-    if done.returncode:
-        raise SizingError(f"pulse measurement of {raw} failed: {done.stderr.strip()}")
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    try:
+        figures = pulse.measure(raw, f"{PERIOD:g}", RECORDED, vdd)
+    except VectorError as error:
+        raise SizingError(f"pulse measurement of {raw} failed: {error}") from error
     missing = [name for name in FIGURES if name not in figures]
     if missing:
-        raise SizingError(f"pulse measurement of {raw} printed no {', '.join(missing)}")
+        raise SizingError(f"pulse measurement of {raw} gave no {', '.join(missing)}")
     return figures
 
 
@@ -371,13 +357,10 @@ def hold_currents(design: dict, runs: Path = RUNS) -> dict[str, dict[str, float]
         netlist.parent.mkdir(parents=True, exist_ok=True)
         netlist.write_text(block.netlist(design))
         sim.run_ngspice(sim.assemble(HOLD_BENCH.read_text(), corner.header(), [netlist]), folder, "hold")
-        done = subprocess.run([sys.executable, "-m", "sg13cells.measure.hold", str(folder / "hold.raw"),
-                               "--vdd", f"{corner.vdd:g}"], cwd=ROOT, capture_output=True, text=True, timeout=120)
-        if done.returncode:
-            raise SizingError(f"hold measurement at {name} failed: {done.stderr.strip()}")
-        figures = {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
-        if set(figures) != {"idd_low_ua", "idd_high_ua"}:
-            raise SizingError(f"hold measurement at {name} printed {sorted(figures)}")
+        try:
+            figures = hold.measure(folder / "hold.raw", corner.vdd)
+        except VectorError as error:
+            raise SizingError(f"hold measurement at {name} failed: {error}") from error
         found[name] = figures
         print(f"  hold {name}: {figures['idd_low_ua']:.3f} / {figures['idd_high_ua']:.3f} uA", flush=True)
     return found
