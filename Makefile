@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/uwb_pg.toml
 
-RING_CELLS := nmos_ptap_ring pmos_ntap_ring inv_2l_ptap_ring pair_id_w1_nf4 pair_id_w2_nf8 pair_cc_w1_nf4 pair_cc_w2_nf8 pair_id_pmos_w1_nf4 pair_cc_pmos_w1_nf4 mirror_nmos_x1 mirror_pmos_x1x2
+RING_CELLS := uwb_pg nmos_ptap_ring pmos_ntap_ring inv_2l_ptap_ring pair_id_w1_nf4 pair_id_w2_nf8 pair_cc_w1_nf4 pair_cc_w2_nf8 pair_id_pmos_w1_nf4 pair_cc_pmos_w1_nf4 mirror_nmos_x1 mirror_pmos_x1x2
 
 .PHONY: all venv gds png ring-check signoff test pytest clean netlist sizing settling crossings mc400
 
@@ -18,16 +18,18 @@ $(PY): pyproject.toml
 
 venv: $(PY)
 
-# Every showcase cell's GDS (build/gds) and schematic netlist (build/netlists).
+# Every showcase cell's GDS (build/gds) and schematic netlist (build/netlists), and uwb_pg's layout and netlist
+# from designs/uwb_pg.toml, the netlist for [[rebuilt]] to hold against netlists/uwb_pg.spice.
 gds: $(PY)
 	$(PY) -m sg13cells build --out build
+	$(PY) -m sg13cells.blocks.uwb_pg --gds build/gds/uwb_pg.gds --netlist build/netlists/uwb_pg.spice
 
 # A PNG of each built cell with the kit's layer view (build/png), for looking at the cells.
 png: gds
 	mkdir -p build/png
 	for g in build/gds/*.gds; do c=$$(basename $$g .gds); klayout -zz -r scripts/png.py -rd gds=$$g -rd png=build/png/$$c.png || exit 1; done
 
-# The library's own guard-ring continuity check on every ringed showcase cell.
+# The library's own guard-ring continuity check on every ringed showcase cell and on uwb_pg.
 ring-check: gds
 	$(PY) -m sg13cells.checks.ring $(RING_CELLS:%=build/gds/%.gds)
 

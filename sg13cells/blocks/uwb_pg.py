@@ -1,4 +1,4 @@
-"""uwb_pg schematic netlist"""
+"""uwb_pg schematic netlist and layout"""
 
 import argparse
 import sys
@@ -10,6 +10,7 @@ from .. import design as design_file
 
 PORTS = ["CLK", "OUT", "LD", "VDD", "VSS"]
 NETLIST = design_file.ROOT / "netlists" / "uwb_pg.spice"
+GDS = design_file.ROOT / "build" / "gds" / "uwb_pg.gds"
 COMMAND = "python -m sg13cells.blocks.uwb_pg --netlist"
 
 # lobes in firing order: (device table, polarity, gate, tap buffers feeding the gate)
@@ -91,9 +92,18 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m sg13cells.blocks.uwb_pg")
     parser.add_argument("--netlist", type=Path, nargs="?", const=NETLIST, help="write the netlist (default "
                         "netlists/uwb_pg.spice)")
+    parser.add_argument("--gds", type=Path, nargs="?", const=GDS, help="write the layout (default "
+                        "build/gds/uwb_pg.gds)")
     parser.add_argument("--design", type=Path, default=design_file.DESIGN)
     args = parser.parse_args(argv)
-    text = netlist(design_file.load(args.design))
+    design = design_file.load(args.design)
+    if args.gds:
+        from . import uwb_pg_layout
+        path = uwb_pg_layout.write_gds(design, args.gds)
+        print(f"uwb_pg: {path}")
+        if not args.netlist:
+            return 0
+    text = netlist(design)
     if args.netlist:
         args.netlist.parent.mkdir(parents=True, exist_ok=True)
         args.netlist.write_text(text)

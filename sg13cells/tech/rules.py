@@ -5,6 +5,7 @@ GRID = 0.005          # manufacturing grid
 
 # NWell (SG13G2 Layout Rules, 5.1)
 NW_a = 0.62           # min NWell width
+NW_b = 0.62           # min NWell space or notch (same net)
 NW_c = 0.31           # min NWell enclosure of P+Activ not inside ThickGateOx
 NW_d = 0.31           # min NWell space to external N+Activ not inside ThickGateOx
 NW_e = 0.24           # min NWell enclosure of NWell tie
@@ -61,10 +62,12 @@ Mn_d = 0.144          # min Metal(n) area (um2)
 # Via1 (5.19), Via(n) (5.20)
 V1_a = 0.19           # min and max Via1 width
 V1_b = 0.22           # min Via1 space
+V1_b1 = 0.29          # min Via1 space, in one direction, in an array of more than 3 x 3
 V1_c = 0.01           # min Metal1 enclosure of Via1
 V1_c1 = 0.05          # min Metal1 endcap enclosure of Via1
 Vn_a = 0.19           # min and max Via(n) width
 Vn_b = 0.22           # min Via(n) space
+Vn_b1 = 0.29          # min Via(n) space, in one direction, in an array of more than 3 x 3
 Vn_c = 0.005          # min Metal(n) enclosure of Via(n)
 Vn_c1 = 0.05          # min Metal(n) endcap enclosure of Via(n)
 
@@ -114,7 +117,7 @@ def nm(value_um: float) -> int:
 
 
 # Read these values from the deck's rule message, because its rule table lacks them.
-IN_DECK_MESSAGE = {"Mn_c1": "M2.c1"}
+IN_DECK_MESSAGE = {"Mn_c1": "M2.c1", "V1_b1": "V1.b1", "Vn_b1": "V2.b1"}
 
 
 def rule_names() -> list[str]:
