@@ -290,8 +290,7 @@ def build(design: dict | None = None) -> Block:
     # the channel between the rings' bands holds the TopVia1 and TopVia2 arrays
     mn_ring_top = y_mn + mn_ring_box[3]
     mp_ring_bottom = y_mp - mp_ring_box[3]
-    margin = nm(r.TM1_b)
-    via_box = kdb.Box(x0, mn_ring_top + margin, x1, mp_ring_bottom - margin)
+    via_box = kdb.Box(x0, mn_ring_top, x1, mp_ring_bottom)
     x_cuts = {"TopVia1": w.via_array(top, "TopVia1", via_box.left, via_box.bottom, via_box.right, via_box.top),
               "TopVia2": w.via_array(top, "TopVia2", via_box.left, via_box.bottom, via_box.right, via_box.top)}
     d.block.straps["x_cuts"] = x_cuts
@@ -553,7 +552,7 @@ def _draw_x_strap(d: Drawing, via_box: kdb.Box, x_strap: int, bus: kdb.Box) -> N
     top = d.top
     w.box(top, "TopMetal2", via_box.left, via_box.bottom, x_strap + X_STRAP, via_box.top)
     w.box(top, "TopMetal2", x_strap, via_box.bottom, x_strap + X_STRAP, bus.top)
-    w.box(top, "TopMetal2", x_strap, bus.bottom, bus.left + WIRE, bus.top)
+    w.box(top, "TopMetal2", x_strap, bus.bottom, bus.left + WIRE, bus.top + X_STRAP - (bus.top - bus.bottom))
 
 
 def write_gds(design: dict | None, path: Path) -> Path:
