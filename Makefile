@@ -6,7 +6,7 @@ CONFIGS := signoff/primitives.toml signoff/uwb_pg.toml
 
 RING_CELLS := uwb_pg nmos_ptap_ring pmos_ntap_ring inv_2l_ptap_ring pair_id_w1_nf4 pair_id_w2_nf8 pair_cc_w1_nf4 pair_cc_w2_nf8 pair_id_pmos_w1_nf4 pair_cc_pmos_w1_nf4 mirror_nmos_x1 mirror_pmos_x1x2
 
-.PHONY: all venv gds png ring-check signoff test pytest clean netlist sizing settling crossings mc400
+.PHONY: all venv gds png ring-check signoff test pytest clean netlist sizing settling crossings mc400 wires
 
 all: gds signoff
 
@@ -24,10 +24,12 @@ gds: $(PY)
 	$(PY) -m sg13cells build --out build
 	$(PY) -m sg13cells.blocks.uwb_pg --gds build/gds/uwb_pg.gds --netlist build/netlists/uwb_pg.spice
 
-# A PNG of each built cell with the kit's layer view (build/png), for looking at the cells.
+# A PNG of each built cell with the kit's layer view (build/png), for looking at the cells; uwb_pg's is copied
+# into doc/uwb_pg_layout.png for the block's doc.
 png: gds
 	mkdir -p build/png
 	for g in build/gds/*.gds; do c=$$(basename $$g .gds); klayout -zz -r scripts/png.py -rd gds=$$g -rd png=build/png/$$c.png || exit 1; done
+	cp build/png/uwb_pg.png doc/uwb_pg_layout.png
 
 # The library's own guard-ring continuity check on every ringed showcase cell and on uwb_pg.
 ring-check: gds
@@ -72,6 +74,11 @@ mc400: $(PY)
 	signoff sim signoff/uwb_pg.toml pulse_short --schematic --samples $(MC_SAMPLES)
 	$(PY) -m sg13cells.measure.mc build/signoff/uwb_pg.sim.pulse_short --samples $(MC_SAMPLES) \
 		--png doc/mc400_fpeak.png --doc doc/uwb_pg.md --run "$(MC_RUN)"
+
+# uwb_pg extracted with wire resistance (build/extracted/uwb_pg.spice), then the wire resistance of X, OUT and LD
+wires: gds
+	signoff extract signoff/uwb_pg.toml uwb_pg
+	$(PY) -m sg13cells.measure.wires build/extracted/uwb_pg.spice
 
 pytest: $(PY)
 	$(PY) -m pytest -q

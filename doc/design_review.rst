@@ -42,7 +42,8 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
      - high
      - Keep the MIM-set share of a tap small; a trim only as a stored factory code.
      - ``doc/sizing.md``, fpeak by cause: the MIM corner alone moves fpeak by 0.996 and 1.008 times,
-       since no stage delay depends on a MIM load; the block's rows stay pending ``uwb_pg:*``
+       since no stage delay depends on a MIM load; on the extracted layout fpeak spans 3.260 to 4.736 GHz
+       over the 7 corners (``doc/uwb_pg.md``, Results on the extracted layout)
    * - 4
      - A trim searched by the bench absorbs one stage's doubled L, so the delay fault goes uncaught.
      - medium
@@ -149,8 +150,10 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
      - medium
      - No ``.ic`` on X; X labelled in the top cell; one trial fault run in the block's first issue.
      - no deck sets an initial condition
-       (``tests/test_uwb_pg_benches.py::test_no_initial_condition_on_x``); the label and the trial
-       fault run wait for the layout (pending ``brief:fault:open_cd``, ``brief:fault:delay_stage_double_l``)
+       (``tests/test_uwb_pg_benches.py::test_no_initial_condition_on_x``); the text X on the drains'
+       Metal5 (``tests/test_uwb_pg_layout.py::test_x_label_sits_on_the_drains_net``), and every
+       extracted run prints ``x_drift_mv`` through ``xdut.x``; the trial fault run that simulates
+       under a layout fault waits for ``brief:fault:delay_stage_double_l``
    * - 19
      - ``fall_ratio`` was held on ``pulse`` only, so a mismatch sample that pulses on the falling edge
        passes.
@@ -179,15 +182,16 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
      - medium
      - Own ``[[spec]]`` rows in ``signoff/uwb_pg.toml`` beside the locked ones.
      - ``fall_ratio``, ``fall_ratio_samples``, ``x_drift``, ``x_drift_samples``, ``fourier_dev``,
-       ``energy_crosscheck`` and ``energy_record``, each judged as ``ROW/schematic`` by
+       ``energy_crosscheck`` and ``energy_record``, each judged on the extracted layout by
        ``signoff run signoff/uwb_pg.toml``
    * - 23
      - The budget's parts added up to 51 min against a whole of 50, with no cut named.
      - medium
      - Parts re-split inside 50 min with the install counted; the extracted run at most 4 times the
        schematic's, cuts named in order.
-     - README's measured times for ``signoff run signoff/uwb_pg.toml`` on the schematic; the
-       2-core timing of the extracted run and the stage times of ``.ci/run`` wait for the layout
+     - README's measured times: the extracted tt ``pulse`` run against the schematic's in one
+       sitting; the 2-core timing of the whole extracted run and the stage times of ``.ci/run`` are
+       not measured yet
    * - 24
      - The energy row's text named a 16-pulse record that runs at tt only.
      - low

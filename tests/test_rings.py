@@ -87,7 +87,9 @@ def test_make_ring_check_covers_every_ringed_showcase_cell():
     makefile = (Path(__file__).resolve().parents[1] / "Makefile").read_text()
     listed = re.search(r"^RING_CELLS := (.*)$", makefile, re.M).group(1).split()
     ringed = [name for name in showcase.SHOWCASE if "ring" in showcase.make(name).params]
-    assert sorted(listed) == sorted(ringed)
+
+    # the block uwb_pg holds three rings of its own
+    assert sorted(listed) == sorted(ringed + ["uwb_pg"])
 
 
 @pytest.mark.parametrize("call, word", [

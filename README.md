@@ -46,14 +46,15 @@ built yet is listed there too.
 
 | target | what it makes |
 |---|---|
-| `make gds` | build/gds/CELL.gds and build/netlists/CELL.spice for every showcase cell (`python -m sg13cells build --out build`) |
-| `make png` | build/png/CELL.png, each cell drawn with the kit's layer view (`scripts/png.py` under `klayout -zz`) |
-| `make ring-check` | the guard-ring continuity check on every ringed showcase cell (`python -m sg13cells.checks.ring`) |
+| `make gds` | build/gds/CELL.gds and build/netlists/CELL.spice for every showcase cell (`python -m sg13cells build --out build`), and `uwb_pg`'s layout and netlist from `designs/uwb_pg.toml` (`python -m sg13cells.blocks.uwb_pg --gds --netlist`) |
+| `make png` | build/png/CELL.png, each cell drawn with the kit's layer view (`scripts/png.py` under `klayout -zz`), and `doc/uwb_pg_layout.png` from `uwb_pg`'s |
+| `make ring-check` | the guard-ring continuity check on every ringed showcase cell and on `uwb_pg` (`python -m sg13cells.checks.ring`) |
 | `make signoff` | `signoff run` for each configuration in `signoff/`, then `signoff/pending` |
 | `make netlist` | `netlists/uwb_pg.spice` from `designs/uwb_pg.toml` |
 | `make sizing` | C_d, C_o and the delay stage of `uwb_pg` into `designs/uwb_pg.toml` and the tables of `doc/sizing.md`, then the netlist (about 90 ngspice runs, `WORKERS=4` at a time) |
 | `make settling` | X's change a period over 16 settling periods at every corner, sample and supply of the testbenches, and the least settling count, into `doc/uwb_pg.md` (61 ngspice runs through `signoff sim`) |
 | `make crossings` | `pulse_short` and `hold` at the crossings of the corners (ss cold, ff hot at 1.08 V, each MOS corner against the opposite passives), judged against every row they print, into `doc/uwb_pg.md` (8 ngspice runs) |
+| `make wires` | `uwb_pg` extracted with wire resistance by `signoff extract`, then the wire resistance of X, OUT and LD (`python -m sg13cells.measure.wires`) |
 | `make mc400` | `pulse_short` over 400 fixed-seed mismatch samples at tt through `signoff sim`, then the spread of fpeak, vpp, x_drift and fall_ratio and the histogram `doc/mc400_fpeak.png` into `doc/uwb_pg.md` (`python -m sg13cells.measure.mc`; 414 ngspice runs, not part of CI) |
 
 ## Measured times
@@ -68,6 +69,8 @@ Taken on this machine on 2026-12-22 (`nproc` gives 8; the budgets assume 2 cores
 | pytest, 901 tests (inside that `.ci/run`) | 2 min 9 s | 5 min | commit c4136b6 |
 | `signoff run signoff/primitives.toml`, 6 cores | 27.7 s | 8 min | commit 17afbd2 |
 | `signoff run signoff/uwb_pg.toml`, 2 cores (`taskset -c 0,1`) | 4 min 36 s | 30 min | commit 17afbd2 |
+| `signoff run signoff/uwb_pg.toml` on the extracted layout, 8 cores | 338 s in the spec check | 30 min on 2 cores | commit 3dcb837 |
+| `signoff sim signoff/uwb_pg.toml pulse --corner tt`, one core (`taskset -c 3`), extracted against schematic | 31.4 s against 8.5 s, 3.7 times | 4 times | commit 3dcb837 |
 | `make sizing`, 4 workers, cores shared with other jobs | 7 min 19 s | | commit 7c86604 |
 | `make settling`, 61 runs | 2 min 49 s | | commit d17e77b |
 | `make crossings`, 4 workers | 15 s | | commit 0d2952f |
@@ -79,6 +82,11 @@ its 4 min 36 s in the spec check. Its verdict was SIGNOFF OPEN: every `ROW/schem
 each row itself is on `signoff/pending` until the layout exists. The run of `signoff/primitives.toml`
 on the same commit gave SIGNOFF PASS: drc 25/25, lvs 50/50, pex 25/25, rebuilt 25/25, spec 6/6 and
 faults 2/2. Lock is N/A in a clone with no `../shared` beside it; in the working tree it passed.
+
+The two `pulse` runs at tt were timed in one sitting, twice each, with the whole `signoff sim` command
+(33.1 and 31.4 s extracted, 10.3 and 8.5 s schematic). ngspice alone on the same decks took 31.5 and
+34.5 s against 7.5 and 7.8 s, 4.2 to 4.4 times, which is past the plan's 4 times (section 9), so its
+cuts apply. The whole extracted run has not been timed on 2 cores yet.
 
 ## Where things are
 

@@ -1,13 +1,11 @@
-# uwb_pg: the pulse generator (schematic only)
+# uwb_pg: the pulse generator
 
 `uwb_pg` makes one 7th-derivative Gaussian pulse on each rising clock edge, at 1.2 V. Its limits are
-the locked specification (`signoff/uwb_pg.limits.toml`). So far the block exists as a schematic
-netlist, `netlists/uwb_pg.spice`, written by `python -m sg13cells.blocks.uwb_pg --netlist` from the
-sizes in `designs/uwb_pg.toml`. `doc/sizing.md` explains those sizes. `signoff run
-signoff/uwb_pg.toml` runs the block's testbenches on that netlist and judges every row of the
-specification on it as `ROW/schematic`. With no layout yet, each row itself stays on
-`signoff/pending`, and the verdict is SIGNOFF OPEN. Findings are those of the design review table
-(`doc/design_review.rst`).
+the locked specification (`signoff/uwb_pg.limits.toml`). `make gds` draws its layout and writes its
+schematic netlist, `netlists/uwb_pg.spice`, both from the sizes in `designs/uwb_pg.toml`, which
+`doc/sizing.md` explains. `signoff run signoff/uwb_pg.toml` checks the layout (drc, lvs), extracts it
+with wire resistance and judges every row of the specification on the extracted netlist. Findings are
+those of the design review table (`doc/design_review.rst`).
 
 | port | direction | function |
 |---|---|---|
@@ -35,6 +33,97 @@ The mirrored wirings, NAND2 (not t_i, t_j) and NOR2 (t_i, not t_j), fire the sam
 falling edge instead. `tests/test_gate_rule.py` steps an event model of the taps through every wiring
 of both gates and holds this table, and it traces the four shaping gates of `netlists/uwb_pg.spice`
 back to the clock to check that they keep it.
+
+## Layout
+
+`make gds` writes the layout to `build/gds/uwb_pg.gds` and the schematic netlist to
+`build/netlists/uwb_pg.spice`, both from `designs/uwb_pg.toml` (`python -m sg13cells.blocks.uwb_pg --gds
+--netlist`). The generator, `sg13cells/blocks/uwb_pg_layout.py`, places the library's inverter, nand2,
+nor2, delay_chain, mos, ring and cmim_array cells and routes them in klayout.db. It uses no kit cell.
+
+![uwb_pg layout](uwb_pg_layout.png)
+
+The block is 182.0 x 60.7 um, 11046 um2 in its bounding box (signoff's drc gives 10500 um2 for the drawn
+area). The MIM array takes about two thirds of it. The signal runs from left to right:
+
+| part | cells | placement |
+|---|---|---|
+| CLK pin | | Metal2 at the left edge |
+| input buffer | 2 inverters (wn 1.0, wp 2.0 um, 2 fingers) | logic row |
+| delay line | one `delay_chain`: the stage before t0, the lobe stages, the load stage | logic row |
+| tap buffers | 5 inverters (wn 4.0, wp 8.0 um, 1 finger) | mirrored over the delay line, one over each stage |
+| shaping gates and loads | 3 NAND2, 3 NOR2 | logic row, one gate under each gate wire's start |
+| MN1, MN2 | one substrate ring (VSS) | below the channel, gates and drains facing it |
+| MP1, MP2 | one n-well ring (VDD) | above the channel, mirrored, gates and drains facing it |
+| X | Metal3 to Metal5 plates over the drains, a Metal5 sheet over the channel, TopMetal2 strap | into C_o's bus |
+| C_o, C_d | `cmim_array` of 10 + 8 units of 8.1 um with a ring of dummies | right of the devices |
+| OUT, LD | TopMetal2 from C_d's bus, Metal5 from the bottom-plate band | at the right edge |
+
+The logic row sits in its own substrate ring. Every logic cell keeps its own VSS and VDD ties, so each
+N+ Activ lies within 9 um of a substrate tie (LU.b allows 20 um). Neighbouring gates whose wells would
+come closer than NW.b get one NWell over the height both share.
+
+### Matched wires
+
+The tap buffers have one finger each, so each is exactly as wide as a delay stage. Each sits over its own
+stage, and the five tap wires are the same Metal3 wire moved by one stage pitch: 10.7 um of Metal3
+between its cuts, one Via1 and two Via2.
+
+The four wires from the shaping gates to MP1, MN1, MP2 and MN2 have the same Metal3 rise, the same
+Metal4 run and the same cuts. Each gate's output rises (NAND2, to MP1 and MP2) or falls (NOR2, to MN1 and
+MN2) 2.0 um on Metal3 in total, split between the gate and the device, and runs 13.1 um on its own
+Metal4 track, with one Via1, two Via2 and two Via3. Each gate is placed at its device's first gate minus that run, so the gates along the row
+take the order of the devices' gate bars (MN1, MP1, MP2, MN2). The rows are placed so that the NAND2
+outputs lie 2.0 um below the MP gate bars and the NOR2 outputs 2.0 um above the MN gate bars.
+`tests/test_uwb_pg_layout.py` reads each wire back from the GDS and compares the drawn area of every
+metal and the cuts of every via level. It also traces each wire from its gate's output to its device's
+gate bar.
+
+### Current paths
+
+A lobe draws up to about 15 mA peak (the C_o study). SG13G2 Process Specification, section 2.15
+(Maximum Current Densities, 11 years at 105 C) allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5
+wider than 0.3 um, 15 mA/um on TopMetal1, 0.4 mA for each Via1 to Via4, 1.4 mA for each TopVia1 and
+10 mA for each TopVia2. The supply straps are sized for 15 mA against these DC figures:
+
+| path | drawn | carries at the DC limit |
+|---|---|---|
+| VDD and VSS straps | TopMetal1, 5.8 and 3.3 um wide | 87 and 50 mA |
+| MP sources to the VDD strap | Via1 to Via4 arrays over the ring's source side, 124 cuts a level, and 14 TopVia1 | 49.6 mA a level, 19.6 mA |
+| MN sources to the VSS strap | the same on the substrate ring, 144 cuts a level, and 34 TopVia1 | 57.6 mA a level, 47.6 mA |
+| drains to X | a Via1 on every contact row of every drain column (145), Via2 between them (124) | 58 and 50 mA |
+| X to C_o | 98 TopVia1, 18 TopVia2, TopMetal2 5 um wide | 137, 180 and 80 mA |
+
+Inside each device the current still runs through the primitive's own Metal1: the source columns, the
+source bar and the Metal1 joining it to the ring (as wide as the device, 2.3 um for MP1 and 6.3 um for
+MP2). These meet the DC figures only for the average current, about 0.25 mA at 100 MHz, not for the
+15 mA peak.
+
+### Wire resistance of X, OUT and LD
+
+`python -m sg13cells.measure.wires build/extracted/uwb_pg.spice` ties each end of a net's resistor
+network together and solves for the resistance between the two ends: for X from every shaping drain to
+every C_o top plate, for OUT from the C_d top plates to the pin, for LD from every bottom plate to the
+pin. The hand estimates take the nominal values of the kit's Magic extraction table (Metal2 to Metal5
+88 mohm/sq, TopMetal2 11 mohm/sq, Via1 to Via4 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm) and count the
+drawn squares and cuts.
+
+| net | hand estimate | extracted (`make wires` on commit 3dcb837) |
+|---|---|---|
+| X | Via1, 145 cuts, 0.06 + Via2, 124 cuts, 0.07 + Via3 and Via4, about 250 cuts each, 0.07 + Metal5 sheet 0.09 + TopVia1 0.02 + TopVia2 0.06 + TopMetal2 strap, 12 squares, 0.13 + C_o's bus, trunks and plate cuts about 0.13 = 0.63 ohm | 0.754 ohm |
+| OUT | C_d's trunks 0.05 + bus, 41 squares end to end, about 0.15 + strap to the pin, 14 squares, 0.15 = 0.35 ohm | 0.307 ohm |
+| LD | Metal5 strap from the bottom-plate band to the pin, 0.3 squares, 0.03 ohm | 0.062 ohm |
+
+Each figure ties all plates of one end together, so it is the resistance seen by the whole array and a
+lower bound for any single unit's path. All three stay under the 1 ohm that the plan allows each
+(1 ohm against the 50 ohm load is 2 %).
+
+### Labels and extraction
+
+The top cell labels CLK (Metal2), OUT (TopMetal2), LD (Metal5), VDD and VSS (TopMetal1) as pins, and
+carries the text X on the Metal5 sheet over the drains, so testbenches reach `xdut.x` on the extracted
+netlist and under a layout fault (finding 18). signoff's pex extracts the block with wire resistance
+(`parasitics = "rc"`): 944 resistors and 577 capacitors on the layout of this section.
 
 ## Testbenches
 
@@ -138,9 +227,54 @@ X's change a period in the slowest 8 of 61 runs (make settling on the sources of
 | ss_bcs_hot_settle_16.0 | 0.6062 | -13.421 | -3.240 | -0.792 | -0.194 | -0.048 | 0.194 | 0.257 |
 <!-- end of the part generated by `python -m sg13cells.sizing.settling` -->
 
+## Results on the extracted layout
+
+The figures below are from `signoff run signoff/uwb_pg.toml` on commit 3dcb837 (2026-12-23, signoff
+1.6c, 8 cores), read from its `spec/values.csv`. Every locked row and every own row is met on the
+extracted netlist at all 7 corners and in all 40 samples. drc, lvs, pex, rebuilt, lock and the
+`open_cd` fault passed.
+
+| corner | vpp (mV) | fpeak (GHz) | bw10 (MHz) | energy (pJ) | inband (%) | FCC margin (dB) | fall ratio | X drift (mV) | held high / low (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 486 | 3.988 | 2845 | 2.35 | 84.1 | -8.3 | 0.0022 | 0.155 | 0.007 / 0.008 |
+| ss_wcs_hot | 282 | 3.260 | 2398 | 2.40 | 58.6 | -9.0 | 0.0024 | 1.261 | 0.050 / 0.047 |
+| ss_bcs_hot | 253 | 3.330 | 2410 | 2.39 | 62.2 | -7.7 | 0.0026 | 0.642 | 0.050 / 0.047 |
+| ff_bcs_cold | 698 | 4.736 | 3356 | 2.26 | 64.1 | -3.3 | 0.0024 | 0.009 | 0.006 / 0.008 |
+| ff_bcs_hot | 594 | 4.542 | 3208 | 2.38 | 73.2 | -4.3 | 0.0023 | 0.018 | 1.336 / 1.355 |
+| sf | 515 | 3.986 | 2855 | 2.42 | 84.5 | -8.7 | 0.0020 | 0.150 | 0.010 / 0.010 |
+| fs | 453 | 3.974 | 2821 | 2.30 | 83.3 | -8.0 | 0.0025 | 0.384 | 0.008 / 0.010 |
+
+fpeak keeps 5.2 % to the lower band edge at ss_wcs_hot and 7.1 % to the upper one at ff_bcs_cold, so
+the design's own target of 3 % at both edges holds without a trim. vpp has the least margin: 252.6 mV
+at ss_bcs_hot against 250 mV, 1.0 %. Over the 40 samples at tt fpeak's sigma/mean is 0.0138, the largest
+fall ratio is 0.0025 (sample 40) and the largest X drift 0.94 mV (sample 31). X moves most at
+ss_wcs_hot, 1.26 mV over the last recorded period against 0.16 mV on the schematic, still inside the
+5 mV row. `energy16` ties the 2-period energy to the 16-period record within 0.0018 % and its integral
+to ngspice's `.meas avg` within 0.0045 %.
+
+The stretch rows miss as on the schematic: `fcc_outdoor` by 3.3 to 9.0 dB at every corner,
+`inband_energy` at the four extreme corners (58.6 to 73.2 %), and `fpeak_supply` at three of 14
+points (2.67 and 2.71 GHz at the slow corners at 1.08 V, 5.36 GHz at ff_bcs_cold at 1.32 V).
+
+### Schematic against layout
+
+The layout's tap buffers have one finger of 4.0 and 8.0 um (`designs/uwb_pg.toml`), where the sized
+schematic had four of 1.0 and 2.0 um. With that change alone the schematic's tt fpeak fell from 4.010
+to 3.573 GHz and vpp from 504 to 451 mV (`signoff sim signoff/uwb_pg.toml pulse --corner tt
+--schematic` on commit e9b0af3, and again with the four-finger buffer restored in a scratch copy),
+while the extracted layout gives 3.988 GHz and 486 mV. A probe of one delay stage (wn 0.55, wp
+1.155 um) driving the buffer at tt shows the first part: the stage's falling delay is 74.2 ps into the
+one-finger buffer and 66.8 ps into the four-finger one, so the models give the one-finger buffer a
+larger input load. The layout runs faster than its own schematic. The likely reason is the junction
+areas of the NAND2 and NOR2 outputs: each device line of the schematic takes a full source and drain
+area (w x 0.34 um), while the extracted lines carry the drawn areas, where two devices share the output
+and middle diffusions. That reason was not isolated by a run. The results on the schematic below are
+of the four-finger buffer.
+
 ## Results on the schematic
 
-The figures below are from `signoff run signoff/uwb_pg.toml` on the sources of 17afbd2 (2026-12-22,
+These are the figures of the sized schematic before the layout, with four-finger tap buffers. They are
+from `signoff run signoff/uwb_pg.toml` on the sources of 17afbd2 (2026-12-22,
 signoff 1.6c, on 2 cores), read from each run's printed figures. The verdict is SIGNOFF OPEN: every
 `ROW/schematic` item passes, and each row itself waits on `signoff/pending` for the layout.
 
