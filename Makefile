@@ -4,6 +4,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/uwb_pg.toml
 
+# Runs a stage and prints `stage NAME: N s` on stderr, whatever its status
+STAGE := scripts/stage
+
 RING_CELLS := uwb_pg nmos_ptap_ring pmos_ntap_ring inv_2l_ptap_ring pair_id_w1_nf4 pair_id_w2_nf8 pair_cc_w1_nf4 pair_cc_w2_nf8 pair_id_pmos_w1_nf4 pair_cc_pmos_w1_nf4 mirror_nmos_x1 mirror_pmos_x1x2
 
 .PHONY: all venv gds png ring-check signoff test pytest clean netlist sizing settling crossings mc400 wires
@@ -21,8 +24,7 @@ venv: $(PY)
 # Every showcase cell's GDS (build/gds) and schematic netlist (build/netlists), and uwb_pg's layout and netlist
 # from designs/uwb_pg.toml, the netlist for [[rebuilt]] to hold against netlists/uwb_pg.spice.
 gds: $(PY)
-	$(PY) -m sg13cells build --out build
-	$(PY) -m sg13cells.blocks.uwb_pg --gds build/gds/uwb_pg.gds --netlist build/netlists/uwb_pg.spice
+	$(STAGE) gds $(SHELL) -c '$(PY) -m sg13cells build --out build && $(PY) -m sg13cells.blocks.uwb_pg --gds build/gds/uwb_pg.gds --netlist build/netlists/uwb_pg.spice'
 
 # A PNG of each built cell with the kit's layer view (build/png), for looking at the cells; uwb_pg's is copied
 # into doc/uwb_pg_layout.png for the block's doc.
@@ -33,11 +35,11 @@ png: gds
 
 # The library's own guard-ring continuity check on every ringed showcase cell and on uwb_pg.
 ring-check: gds
-	$(PY) -m sg13cells.checks.ring $(RING_CELLS:%=build/gds/%.gds)
+	$(STAGE) ring-check $(PY) -m sg13cells.checks.ring $(RING_CELLS:%=build/gds/%.gds)
 
-# signoff run for each configuration; its verdict is the last line of each run.
+# signoff run for each configuration, timed one by one; its verdict is the last line of each run.
 signoff: gds
-	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
+	@status=0; for c in $(CONFIGS); do $(STAGE) "signoff $$(basename $$c .toml)" signoff run $$c || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # uwb_pg's schematic netlist from designs/uwb_pg.toml
@@ -81,7 +83,7 @@ wires: gds
 	$(PY) -m sg13cells.measure.wires build/extracted/uwb_pg.spice
 
 pytest: $(PY)
-	$(PY) -m pytest -q
+	$(STAGE) pytest $(PY) -m pytest -q
 
 test: pytest ring-check signoff
 

@@ -36,7 +36,8 @@ You need the kit at `$PDK_ROOT/ihp-sg13g2` and these tools on PATH: `signoff` (t
     make test   # what CI runs: pytest, make ring-check, signoff run, then signoff/pending
 
 `.ci/run` checks the tools and installs the rest (Debian python3-venv, make and patch; the venv from
-PyPI) before it calls `make test`.
+PyPI) before it calls `make test`. Each stage prints its wall time on stderr as one line (`stage NAME: N s`),
+and the run ends with `stage total`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item is on `signoff/pending`, which is not a sign-off. Every part of the specification not
