@@ -55,7 +55,7 @@ sizing: $(PY)
 # X's change a period over 16 settling periods at every corner, sample and supply of the benches, and the
 # least settling count that keeps each run's drift within 1 mV, into doc/uwb_pg.md. About 60 ngspice runs.
 SETTLE_RUNS := build/signoff/uwb_pg.sim.pulse/spec/pulse/*/pulse.raw build/signoff/uwb_pg.sim.pulse_short/spec/pulse_short/*/pulse_short.raw
-settling: $(PY)
+settling: gds
 	signoff sim signoff/uwb_pg.toml pulse --schematic --at settle=16
 	signoff sim signoff/uwb_pg.toml pulse_short --schematic --samples 40 --at settle=16
 	$(PY) -m sg13cells.sizing.settling $(SETTLE_RUNS) --doc doc/uwb_pg.md --run "$(RUN)"
@@ -70,7 +70,7 @@ crossings: $(PY)
 # runs, about 13 minutes on 8 shared cores.
 MC_SAMPLES := 400
 MC_RUN = make mc400 on the sources of $(shell git describe --always --dirty), $(shell date -u +%F), $(shell signoff --version)
-mc400: $(PY)
+mc400: gds
 	signoff sim signoff/uwb_pg.toml pulse_short --schematic --samples $(MC_SAMPLES)
 	$(PY) -m sg13cells.measure.mc build/signoff/uwb_pg.sim.pulse_short --samples $(MC_SAMPLES) \
 		--png doc/mc400_fpeak.png --doc doc/uwb_pg.md --run "$(MC_RUN)"

@@ -194,11 +194,13 @@ def build(design: dict | None = None) -> Block:
     ch = d.place("delay", chain, x_chain, 0)
     unit = chain.params["unit_width_nm"]
 
-    # mirror each tap buffer over its stage, sharing the delay line's VDD tie
+    # mirror each tap buffer over its stage, sharing the delay line's VDD tie, with its input over its tap's wire
     vdd_tie = _pins(chain)["VDD"]
     tap_pins = _pins(tap_buffer)
     y_taps = vdd_tie.bottom + tap_pins["VDD"].top
-    taps = [d.place(f"tap{k}", tap_buffer, x_chain + PITCH + k * unit, y_taps, mirror=True) for k in range(5)]
+    taps = [d.place(f"tap{k}", tap_buffer, ch.pins[f"T{k}"].center().x - tap_pins["Y"].center().x + PITCH, y_taps,
+                    mirror=True) for k in range(5)]
+    _bridge_wells(d, taps)
 
     # shaping gates: one gate a lobe at the x that gives every gate wire the same run (below), loads to the left
     gate_cells = {"nand2": parts["nand2"], "nor2": parts["nor2"]}
@@ -349,7 +351,7 @@ def _bridge_wells(d: Drawing, row: list) -> None:
     row = sorted(row, key=lambda p: p.trans.disp.x)
     for a, b in zip(row, row[1:]):
         wa, wb = _well(a), _well(b)
-        if wb.left - wa.right >= nm(r.NW_b):
+        if wb.left <= wa.right or wb.left - wa.right >= nm(r.NW_b):
             continue
         w.box(d.top, "NWell", wa.right, max(wa.bottom, wb.bottom), wb.left, min(wa.top, wb.top))
 
