@@ -24,7 +24,7 @@ venv: $(PY)
 # Every showcase cell's GDS (build/gds) and schematic netlist (build/netlists), and uwb_pg's layout and netlist
 # from designs/uwb_pg.toml, the netlist for [[rebuilt]] to hold against netlists/uwb_pg.spice.
 gds: $(PY)
-	$(STAGE) gds $(SHELL) -c '$(PY) -m sg13cells build --out build && $(PY) -m sg13cells.blocks.uwb_pg --gds build/gds/uwb_pg.gds --netlist build/netlists/uwb_pg.spice'
+	$(STAGE) gds $(SHELL) -c '$(PY) -m sg13cells build --out build && $(PY) -m sg13cells.blocks.uwb_pg --gds build/gds/uwb_pg.gds --netlist build/blocks/uwb_pg.spice'
 
 # A PNG of each built cell with the kit's layer view (build/png), for looking at the cells; uwb_pg's is copied
 # into doc/uwb_pg_layout.png for the block's doc.

@@ -76,6 +76,21 @@ def test_retarget_centres_the_geometric_mean():
     assert delay.retarget(delay.TARGET_GHZ, 3.1, 5.1) == pytest.approx(delay.TARGET_GHZ)
 
 
+def test_schematic_centre_follows_the_layout_ratio():
+    # hand value: 3.976 / 1.116 = 3.563 GHz; a layout 11.6 % faster than its schematic
+    aim = delay.schematic_centre(1.116)
+    print(f"schematic centre {aim:.4f} GHz")
+    assert aim == pytest.approx(3.563, abs=0.001)
+    assert delay.retarget(aim, 3.1 / 1.116, 5.1 / 1.116, aim) == pytest.approx(aim)
+    assert delay.schematic_centre(1.0) == pytest.approx(delay.TARGET_GHZ)
+
+
+@pytest.mark.parametrize("ratio", [0.49, 2.01, float("nan"), 0.0])
+def test_a_layout_ratio_out_of_reason_fails(ratio):
+    with pytest.raises(delay.SizingError, match="layout ratio"):
+        delay.schematic_centre(ratio)
+
+
 @pytest.mark.parametrize("reverse", [False, True])
 def test_attempt_picks_its_extremes(reverse):
     corners = [result("a", 3.3, corner="ss_wcs_hot"), result("b", 4.0), result("c", 4.8, corner="ff_bcs_cold")]

@@ -287,10 +287,18 @@ def margin(low_ghz: float, high_ghz: float) -> float:
     return min(low_ghz / 3.1 - 1, 1 - high_ghz / 5.1)
 
 
-def retarget(target: float, low_ghz: float, high_ghz: float) -> float:
-    """The tt aim that puts the geometric mean of the corner extremes on the band's centre, assuming that every
-    corner's fpeak moves in proportion to tt's."""
-    return target * TARGET_GHZ / math.sqrt(low_ghz * high_ghz)
+def retarget(target: float, low_ghz: float, high_ghz: float, centre_ghz: float = TARGET_GHZ) -> float:
+    """The tt aim that puts the geometric mean of the corner extremes on centre_ghz (the band's centre, or that
+    over the layout's ratio), assuming that every corner's fpeak moves in proportion to tt's."""
+    return target * centre_ghz / math.sqrt(low_ghz * high_ghz)
+
+
+def schematic_centre(layout_ratio: float) -> float:
+    """Where the schematic's fpeak must sit so that the extracted layout's lands on the band's centre, given the
+    extracted tt fpeak over the schematic's of the last round."""
+    if not (math.isfinite(layout_ratio) and 0.5 <= layout_ratio <= 2.0):
+        raise SizingError(f"layout ratio {layout_ratio:g}: the extracted over the schematic fpeak must lie in 0.5..2")
+    return TARGET_GHZ / layout_ratio
 
 
 @dataclass
@@ -298,6 +306,9 @@ class Attempt:
     target: float
     chosen: Result
     corners: list[Result]
+
+    # extracted over schematic fpeak, which scales the margin to what the layout is expected to give
+    layout_ratio: float = 1.0
 
     @property
     def low(self) -> Result:
@@ -309,13 +320,15 @@ class Attempt:
 
     @property
     def margin(self) -> float:
-        return margin(self.low.figures["fpeak_ghz"], self.high.figures["fpeak_ghz"])
+        return margin(self.low.figures["fpeak_ghz"] * self.layout_ratio,
+                      self.high.figures["fpeak_ghz"] * self.layout_ratio)
 
 
-def centre(design: dict, results: list[Result], workers: int = 2, attempts: int = 3) -> list[Attempt]:
-    """Aim tt at the band's centre, run every corner, and re-aim from the corner extremes until the aim picks a
-    stage already tried, at most attempts times."""
-    done, target = [], TARGET_GHZ
+def centre(design: dict, results: list[Result], workers: int = 2, attempts: int = 3,
+           centre_ghz: float = TARGET_GHZ) -> list[Attempt]:
+    """Aim tt at centre_ghz, run every corner, and re-aim from the corner extremes until the aim picks a stage
+    already tried, at most attempts times."""
+    done, target = [], centre_ghz
     for k in range(attempts):
         chosen = choose(results, target)
         if any(chosen is attempt.chosen for attempt in done):
@@ -323,11 +336,12 @@ def centre(design: dict, results: list[Result], workers: int = 2, attempts: int 
             break
         print(f"attempt {k + 1}: aim {target:.3f} GHz, stage wn {chosen.stage['wn']:g} wp {chosen.stage['wp']:g}",
               flush=True)
-        done.append(Attempt(target, chosen, at_corners(with_stage(design, chosen.stage), workers, f"a{k + 1}")))
+        done.append(Attempt(target, chosen, at_corners(with_stage(design, chosen.stage), workers, f"a{k + 1}"),
+                            TARGET_GHZ / centre_ghz))
         last = done[-1]
         print(f"attempt {k + 1}: fpeak {last.low.figures['fpeak_ghz']:.3f} ({last.low.corner}) to "
               f"{last.high.figures['fpeak_ghz']:.3f} GHz ({last.high.corner}), margin {last.margin:.1%}", flush=True)
-        target = retarget(target, last.low.figures["fpeak_ghz"], last.high.figures["fpeak_ghz"])
+        target = retarget(target, last.low.figures["fpeak_ghz"], last.high.figures["fpeak_ghz"], centre_ghz)
     return done
 
 
@@ -542,7 +556,7 @@ def sweep_table(results: list[Result], chosen: Result) -> str:
 
 def attempt_table(attempts: list[Attempt]) -> str:
     lines = ["| attempt | tt aim (GHz) | stage wn / wp (um) | tt fpeak (GHz) | lowest fpeak (GHz) | highest fpeak (GHz) "
-             "| margin to the band |",
+             "| margin to the band, times the layout ratio |",
              "|---|---|---|---|---|---|---|"]
     for k, a in enumerate(attempts, 1):
         lines.append(f"| {k} | {a.target:.3f} | {a.chosen.stage['wn']:g} / {a.chosen.stage['wp']:g} | "
@@ -576,12 +590,18 @@ def main(argv=None) -> int:
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time, one folder each")
     parser.add_argument("--write", action="store_true", help="write the chosen stage into designs/uwb_pg.toml")
     parser.add_argument("--doc", type=Path, help="write the tables into this document, between their markers")
+    parser.add_argument("--layout-ratio", type=float, default=1.0,
+                        help="extracted tt fpeak over the schematic's, from the last extracted run (default 1)")
     args = parser.parse_args(argv)
 
-    # sweep the stage at tt, then centre fpeak over the corners
+    # sweep the stage at tt, then centre fpeak over the corners, on the schematic aimed below the band's centre
+    # by the layout's ratio
     design = design_file.load()
+    aim = schematic_centre(args.layout_ratio)
+    print(f"centre on the schematic: {aim:.3f} GHz (band centre {TARGET_GHZ:.3f} GHz over layout ratio "
+          f"{args.layout_ratio:g})", flush=True)
     results = sweep(design, args.workers)
-    attempts = centre(design, results, args.workers)
+    attempts = centre(design, results, args.workers, centre_ghz=aim)
     best = max(attempts, key=lambda a: a.margin)
     chosen = best.chosen
     print(f"chosen stage: wn {chosen.stage['wn']:g} um, wp {chosen.stage['wp']:g} um, l {chosen.stage['l']:g} um, "
@@ -597,7 +617,9 @@ def main(argv=None) -> int:
     samples = mismatch(design, args.workers)
     hold = hold_currents(design)
     table = leakage(design)
-    tables = (f"### Stage sweep at tt\n\n{sweep_table(results, chosen)}\n\n"
+    tables = (f"Aimed on the schematic at {aim:.3f} GHz, the band's centre ({TARGET_GHZ:.3f} GHz) over the layout "
+              f"ratio {args.layout_ratio:g} (extracted tt fpeak over the schematic's).\n\n"
+              f"### Stage sweep at tt\n\n{sweep_table(results, chosen)}\n\n"
               f"### Attempts at centring\n\n{attempt_table(attempts)}\n\n"
               f"### Chosen stage at each corner\n\n{corner_table(best.corners, hold)}\n\n"
               f"### fpeak by cause\n\n{spread_table(causes, tt)}\n\n"

@@ -37,7 +37,7 @@ back to the clock to check that they keep it.
 ## Layout
 
 `make gds` writes the layout to `build/gds/uwb_pg.gds` and the schematic netlist to
-`build/netlists/uwb_pg.spice`, both from `designs/uwb_pg.toml` (`python -m sg13cells.blocks.uwb_pg --gds
+`build/blocks/uwb_pg.spice`, both from `designs/uwb_pg.toml` (`python -m sg13cells.blocks.uwb_pg --gds
 --netlist`). The generator, `sg13cells/blocks/uwb_pg_layout.py`, places the library's inverter, nand2,
 nor2, delay_chain, mos, ring and cmim_array cells and routes them in klayout.db. It uses no kit cell.
 
