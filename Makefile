@@ -47,11 +47,13 @@ netlist: $(PY)
 	$(PY) -m sg13cells.blocks.uwb_pg --netlist
 
 # Size C_d, C_o and the delay stage, write them into designs/uwb_pg.toml and the tables of doc/sizing.md,
-# then the netlist. About 90 ngspice runs; WORKERS of them at a time.
+# then the netlist. About 90 ngspice runs; WORKERS of them at a time. LAYOUT_RATIO is the extracted tt fpeak
+# over the schematic's from the last extracted run; the schematic is aimed at the band's centre over it.
 WORKERS ?= 4
+LAYOUT_RATIO ?= 1
 sizing: $(PY)
 	$(PY) -m sg13cells.sizing.differentiator --write --doc doc/sizing.md
-	$(PY) -m sg13cells.sizing.delay --workers $(WORKERS) --write --doc doc/sizing.md
+	$(PY) -m sg13cells.sizing.delay --workers $(WORKERS) --layout-ratio $(LAYOUT_RATIO) --write --doc doc/sizing.md
 	$(PY) -m sg13cells.blocks.uwb_pg --netlist
 
 # X's change a period over 16 settling periods at every corner, sample and supply of the benches, and the
