@@ -49,8 +49,9 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
      - medium
      - One code per process corner, chosen at 27 C and stored in ``designs/uwb_pg.toml``; benches
        read it and never search.
-     - ``doc/sizing.md``, Trim: no trim is needed on the schematic, so there is no code to search; the
-       fault stays pending ``brief:fault:delay_stage_double_l``
+     - ``doc/sizing.md``, Trim: no trim is needed on the extracted layout, so there is no code to search;
+       the fault ``delay_stage_double_l`` runs with the design's own sizes and fails ``spec:fpeak``
+       (2.570 GHz at ss_wcs_hot)
    * - 5
      - The widths the swing needs leak about 3 uA at ff_bcs_hot against the 2 uA row; the 1 MHz
        stretch row needs about 0.3 uA.
@@ -152,8 +153,8 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
      - no deck sets an initial condition
        (``tests/test_uwb_pg_benches.py::test_no_initial_condition_on_x``); the text X on the drains'
        Metal5 (``tests/test_uwb_pg_layout.py::test_x_label_sits_on_the_drains_net``), and every
-       extracted run prints ``x_drift_mv`` through ``xdut.x``; the trial fault run that simulates
-       under a layout fault waits for ``brief:fault:delay_stage_double_l``
+       extracted run prints ``x_drift_mv`` through ``xdut.x``, the runs of the planted fault
+       ``delay_stage_double_l`` too
    * - 19
      - ``fall_ratio`` was held on ``pulse`` only, so a mismatch sample that pulses on the falling edge
        passes.
@@ -175,7 +176,9 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
        the t2 to t3 stage takes it below 3.1 GHz (2.60 GHz).
      - medium
      - The planted fault doubles the t2 to t3 stage; the block's doc names the faults no row catches.
-     - not built; pending ``brief:fault:delay_stage_double_l``
+     - ``[[fault]] delay_stage_double_l`` in ``signoff/uwb_pg.toml``; ``doc/uwb_pg.md``, Planted faults:
+       each stage doubled in turn on the extracted layout, and the stages before t0 and after t4 escape
+       every row of the ``pulse`` testbench
    * - 22
      - A ``[[goal]]`` bounds only figures of the run as a whole, so goals on ``pulse.fall_ratio`` can't
        run and one number can't hold every corner and sample.

@@ -512,10 +512,12 @@ def _logic_supply(d: Drawing, ring: tuple, buffers: list, ch: Placed, taps: list
         tie = buffer.pins["VDD"]
         boxes.append((tie.left + 2 * nm(r.Mn_b), tie.bottom, tie.right - 2 * nm(r.Mn_b), tie.top))
     tie = ch.pins["VDD"]
+    # between each tap wire and the next, or the line's last stage
+    wires = [_left_via_x(tap.pins["Y"]) for tap in taps]
     unit = taps[1].trans.disp.x - taps[0].trans.disp.x
-    for tap in taps:
-        x = _left_via_x(tap.pins["Y"])
-        boxes.append((x + WIRE // 2 + nm(r.Mn_b) + 5, tie.bottom, x + unit - WIRE // 2 - nm(r.Mn_b) - 5, tie.top))
+    ends = wires[1:] + [min(wires[-1] + unit, ch.cell.bbox().transformed(ch.trans).right)]
+    for x, end in zip(wires, ends):
+        boxes.append((x + WIRE // 2 + nm(r.Mn_b) + 5, tie.bottom, end - WIRE // 2 - nm(r.Mn_b) - 5, tie.top))
     first = _left_via_x(taps[0].pins["Y"])
     boxes.append((ch.trans.disp.x + PITCH // 5 - 2, tie.bottom, first - WIRE // 2 - nm(r.Mn_b), tie.top))
     for gate in gates:

@@ -43,8 +43,7 @@ nor2, delay_chain, mos, ring and cmim_array cells and routes them in klayout.db.
 
 ![uwb_pg layout](uwb_pg_layout.png)
 
-The block is 182.0 x 60.7 um, 11046 um2 in its bounding box (signoff's drc gives 10500 um2 for the drawn
-area). The MIM array takes about two thirds of it. The signal runs from left to right:
+The block is 182.0 x 60.7 um, 11046 um2, signoff's `uwb_pg.area_um2`. The MIM array takes about two thirds of it. The signal runs from left to right:
 
 | part | cells | placement |
 |---|---|---|
@@ -88,10 +87,10 @@ wider than 0.3 um, 15 mA/um on TopMetal1, 0.4 mA for each Via1 to Via4, 1.4 mA f
 
 | path | drawn | carries at the DC limit |
 |---|---|---|
-| VDD and VSS straps | TopMetal1, 5.8 and 3.3 um wide | 87 and 50 mA |
+| VDD and VSS straps | TopMetal1, 5.7 and 3.3 um wide | 85 and 50 mA |
 | MP sources to the VDD strap | Via1 to Via4 arrays over the ring's source side, 124 cuts a level, and 14 TopVia1 | 49.6 mA a level, 19.6 mA |
 | MN sources to the VSS strap | the same on the substrate ring, 144 cuts a level, and 34 TopVia1 | 57.6 mA a level, 47.6 mA |
-| drains to X | a Via1 on every contact row of every drain column (145), Via2 between them (124) | 58 and 50 mA |
+| drains to X | a Via1 on every contact row of every drain column (155), Via2 between them (134) | 62 and 54 mA |
 | X to C_o | 98 TopVia1, 18 TopVia2, TopMetal2 5 um wide | 137, 180 and 80 mA |
 
 Inside each device the current still runs through the primitive's own Metal1: the source columns, the
@@ -108,9 +107,9 @@ pin. The hand estimates take the nominal values of the kit's Magic extraction ta
 88 mohm/sq, TopMetal2 11 mohm/sq, Via1 to Via4 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm) and count the
 drawn squares and cuts.
 
-| net | hand estimate | extracted (`make wires` on commit 3dcb837) |
+| net | hand estimate | extracted (`make wires` on commit fc8efbb) |
 |---|---|---|
-| X | Via1, 145 cuts, 0.06 + Via2, 124 cuts, 0.07 + Via3 and Via4, about 250 cuts each, 0.07 + Metal5 sheet 0.09 + TopVia1 0.02 + TopVia2 0.06 + TopMetal2 strap, 12 squares, 0.13 + C_o's bus, trunks and plate cuts about 0.13 = 0.63 ohm | 0.754 ohm |
+| X | Via1, 155 cuts, 0.06 + Via2, 134 cuts, 0.07 + Via3 and Via4, about 250 cuts each, 0.07 + Metal5 sheet 0.09 + TopVia1 0.02 + TopVia2 0.06 + TopMetal2 strap, 12 squares, 0.13 + C_o's bus, trunks and plate cuts about 0.13 = 0.63 ohm | 0.749 ohm |
 | OUT | C_d's trunks 0.05 + bus, 41 squares end to end, about 0.15 + strap to the pin, 14 squares, 0.15 = 0.35 ohm | 0.307 ohm |
 | LD | Metal5 strap from the bottom-plate band to the pin, 0.3 squares, 0.03 ohm | 0.062 ohm |
 
@@ -123,7 +122,45 @@ lower bound for any single unit's path. All three stay under the 1 ohm that the 
 The top cell labels CLK (Metal2), OUT (TopMetal2), LD (Metal5), VDD and VSS (TopMetal1) as pins, and
 carries the text X on the Metal5 sheet over the drains, so testbenches reach `xdut.x` on the extracted
 netlist and under a layout fault (finding 18). signoff's pex extracts the block with wire resistance
-(`parasitics = "rc"`): 944 resistors and 577 capacitors on the layout of this section.
+(`parasitics = "rc"`): 943 resistors and 577 capacitors on the layout of round 1.
+
+## Planted faults
+
+Two planted faults under `tests/cases/faults/` check that signoff's run catches a broken block. Each
+patch says in its first lines that it is a deliberate test bug, and signoff applies it to a copy of the
+project and rebuilds with `make gds`.
+
+| fault | patch changes | must fail | result (run on fc8efbb) |
+|---|---|---|---|
+| `open_cd` | the OUT strap starts 4 um clear of C_d's bus, in the layout code only | lvs | caught |
+| `delay_stage_double_l` | the fourth inverter of the delay line, the lobe stage between t2 and t3, at twice its length, in layout and netlist | spec:fpeak | caught, 2.570 GHz at ss_wcs_hot |
+
+signoff's schematic for `uwb_pg` is the netlist that `make gds` writes beside the layout
+(`build/blocks/uwb_pg.spice`), and `[[rebuilt]]` holds it equal to `netlists/uwb_pg.spice`. A fault in
+the generator then changes both, as `delay_stage_double_l` does, and lvs still matches. Under that
+fault the `pulse` runs print `x_drift_mv`, so the testbenches reach X through its label on the faulted
+layout (finding 18).
+
+Only some stages' doubled length leaves a row to catch it (finding 21). Each stage of the delay line
+was doubled in turn in a scratch copy, by moving the patch's index, and the copy's layout passed drc
+and lvs before `signoff sim signoff/uwb_pg.toml pulse` ran it at the 7 corners on its extracted
+netlist (round 1 design, 2026-12-23). The `hold`, `pulse_short` and `energy16` testbenches were not run
+on these copies.
+
+| stage doubled | fpeak (GHz) | least vpp (mV) | rows that fail |
+|---|---|---|---|
+| none (round 1) | 3.282 to 4.764 | 259.1 (ss_bcs_hot) | none |
+| before t0 | 3.242 to 4.745 | 259.6 (ss_bcs_hot) | none |
+| t0 to t1 | 3.492 to 4.741 | 239.8 (ss_bcs_hot) | vpp at ss_bcs_hot |
+| t1 to t2 | 3.025 to 4.704 | 211.7 (ss_bcs_hot) | fpeak at ss_wcs_hot and ss_bcs_hot, vpp at both |
+| t2 to t3 (the planted fault) | 2.570 to 4.040 | 253.8 (ss_bcs_hot) | fpeak at ss_wcs_hot |
+| t3 to t4 | 3.142 to 4.700 | 248.4 (ss_bcs_hot) | vpp at ss_bcs_hot, by 1.6 mV |
+| the load stage after t4 | 3.256 to 4.734 | 257.3 (ss_bcs_hot) | none |
+
+No row catches a doubled stage before t0 or after t4. Neither sets a lobe's width, so each only moves
+the whole pulse in time. A doubled t0 to t1 stage raises fpeak, as finding 21 found on the schematic
+(3.50 GHz at ss_wcs_hot there, 3.49 GHz here), and only its lower vpp gives it away. The t3 to t4 stage
+is caught by 1.6 mV, so a slightly stronger design would let it pass as well.
 
 ## Testbenches
 
@@ -229,32 +266,38 @@ X's change a period in the slowest 8 of 61 runs (make settling on the sources of
 
 ## Results on the extracted layout
 
-The figures below are from `signoff run signoff/uwb_pg.toml` on commit 3dcb837 (2026-12-23, signoff
-1.6c, 8 cores), read from its `spec/values.csv`. Every locked row and every own row is met on the
-extracted netlist at all 7 corners and in all 40 samples. drc, lvs, pex, rebuilt, lock and the
-`open_cd` fault passed.
+The figures below are from `signoff run signoff/uwb_pg.toml` on commit fc8efbb, round 1 of the
+re-centring (`doc/sizing.md`), on 2026-12-23 with signoff 1.6c on 8 cores, read from its
+`spec/values.csv`. Every locked row and every own row is met on the extracted netlist at all 7 corners
+and in all 40 samples. drc, lvs, pex, rebuilt, lock and both planted faults passed, and the verdict
+was SIGNOFF PASS.
 
 | corner | vpp (mV) | fpeak (GHz) | bw10 (MHz) | energy (pJ) | inband (%) | FCC margin (dB) | fall ratio | X drift (mV) | held high / low (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 486 | 3.988 | 2845 | 2.35 | 84.1 | -8.3 | 0.0022 | 0.155 | 0.007 / 0.008 |
-| ss_wcs_hot | 282 | 3.260 | 2398 | 2.40 | 58.6 | -9.0 | 0.0024 | 1.261 | 0.050 / 0.047 |
-| ss_bcs_hot | 253 | 3.330 | 2410 | 2.39 | 62.2 | -7.7 | 0.0026 | 0.642 | 0.050 / 0.047 |
-| ff_bcs_cold | 698 | 4.736 | 3356 | 2.26 | 64.1 | -3.3 | 0.0024 | 0.009 | 0.006 / 0.008 |
-| ff_bcs_hot | 594 | 4.542 | 3208 | 2.38 | 73.2 | -4.3 | 0.0023 | 0.018 | 1.336 / 1.355 |
-| sf | 515 | 3.986 | 2855 | 2.42 | 84.5 | -8.7 | 0.0020 | 0.150 | 0.010 / 0.010 |
-| fs | 453 | 3.974 | 2821 | 2.30 | 83.3 | -8.0 | 0.0025 | 0.384 | 0.008 / 0.010 |
+| tt | 499 | 4.014 | 2852 | 2.38 | 84.5 | -8.3 | 0.0023 | 0.159 | 0.007 / 0.008 |
+| ss_wcs_hot | 292 | 3.282 | 2407 | 2.43 | 60.4 | -9.2 | 0.0024 | 1.305 | 0.051 / 0.048 |
+| ss_bcs_hot | 259 | 3.354 | 2418 | 2.42 | 64.0 | -8.0 | 0.0026 | 0.679 | 0.051 / 0.048 |
+| ff_bcs_cold | 708 | 4.764 | 3367 | 2.27 | 62.9 | -3.1 | 0.0024 | 0.010 | 0.006 / 0.008 |
+| ff_bcs_hot | 607 | 4.567 | 3217 | 2.40 | 72.4 | -4.2 | 0.0023 | 0.019 | 1.356 / 1.374 |
+| sf | 530 | 4.009 | 2858 | 2.45 | 84.8 | -8.7 | 0.0020 | 0.169 | 0.010 / 0.010 |
+| fs | 464 | 4.002 | 2831 | 2.31 | 83.8 | -7.9 | 0.0025 | 0.379 | 0.008 / 0.010 |
 
-fpeak keeps 5.2 % to the lower band edge at ss_wcs_hot and 7.1 % to the upper one at ff_bcs_cold, so
-the design's own target of 3 % at both edges holds without a trim. vpp has the least margin: 252.6 mV
-at ss_bcs_hot against 250 mV, 1.0 %. Over the 40 samples at tt fpeak's sigma/mean is 0.0138, the largest
-fall ratio is 0.0025 (sample 40) and the largest X drift 0.94 mV (sample 31). X moves most at
-ss_wcs_hot, 1.26 mV over the last recorded period against 0.16 mV on the schematic, still inside the
-5 mV row. `energy16` ties the 2-period energy to the 16-period record within 0.0018 % and its integral
-to ngspice's `.meas avg` within 0.0045 %.
+fpeak keeps 5.9 % to the lower band edge at ss_wcs_hot and 6.6 % to the upper one at ff_bcs_cold, so
+the design's own target of 3 % at both edges holds without a trim. vpp keeps 3.6 % at ss_bcs_hot
+(259.1 mV against 250 mV). Over the 40 samples at tt fpeak runs from 3.878 to 4.144 GHz with mean
+3.993 GHz and sigma / mean 0.0147, vpp from 471 to 518 mV, the largest fall ratio is 0.0025 (sample
+12) and the largest X drift 0.95 mV (sample 13). X moves most at ss_wcs_hot, 1.31 mV over the last
+recorded period, inside the 5 mV row. `energy16` ties the 2-period energy to the 16-period record
+within 0.0017 % and its integral to ngspice's `.meas avg` within 0.0044 %. The FFT and the direct
+Fourier integral differ by at most 0.031 dB (ff_bcs_cold).
 
-The stretch rows miss as on the schematic: `fcc_outdoor` by 3.3 to 9.0 dB at every corner,
-`inband_energy` at the four extreme corners (58.6 to 73.2 %), and `fpeak_supply` at three of 14
-points (2.67 and 2.71 GHz at the slow corners at 1.08 V, 5.36 GHz at ff_bcs_cold at 1.32 V).
+The stretch rows miss as on the schematic: `fcc_outdoor` by 3.1 to 9.2 dB at every corner,
+`inband_energy` at the four extreme corners (60.4 to 72.4 %), and `fpeak_supply` at three of 14
+points (2.69 and 2.73 GHz at the slow corners at 1.08 V, 5.39 GHz at ff_bcs_cold at 1.32 V).
+
+Round 0, the first layout (commit 3dcb837, MP and MN fingers of 4.0 and 2.0 um, stage wp
+1.155 um), met every row as well, with fpeak from 3.260 to 4.736 GHz and vpp down to 252.6 mV at
+ss_bcs_hot.
 
 ### Schematic against layout
 
