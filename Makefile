@@ -64,10 +64,11 @@ settling: gds
 	signoff sim signoff/uwb_pg.toml pulse_short --schematic --samples 40 --at settle=16
 	$(PY) -m sg13cells.sizing.settling $(SETTLE_RUNS) --doc doc/uwb_pg.md --run "$(RUN)"
 
-# pulse_short and hold at the four crossings of the corners, judged against every row they print, into
-# doc/uwb_pg.md. 8 ngspice runs, WORKERS of them at a time.
-crossings: $(PY)
-	$(PY) -m sg13cells.sizing.crossings --workers $(WORKERS) --doc doc/uwb_pg.md
+# pulse_short and hold at the four crossings of the corners on the extracted layout (as `make wires`
+# extracts it), judged against every row they print, into doc/uwb_pg.md. 8 ngspice runs, WORKERS at a time.
+crossings: gds
+	signoff extract signoff/uwb_pg.toml uwb_pg
+	$(PY) -m sg13cells.sizing.crossings --workers $(WORKERS) --netlist build/extracted/uwb_pg.spice --doc doc/uwb_pg.md
 
 # pulse_short over 400 fixed-seed mismatch samples at tt (and the bench's 14-run supply row), then the fpeak
 # histogram (doc/mc400_fpeak.png) and the spread of each figure into doc/uwb_pg.md. Not part of CI: 414 ngspice

@@ -76,6 +76,18 @@ def test_setup_follows_the_configuration():
     assert found.decks[crossings.PULSE].name == "pulse_short.sp" and found.decks[crossings.HOLD].name == "hold.sp"
 
 
+
+def test_a_given_netlist_takes_the_schematics_place(tmp_path):
+    extracted = tmp_path / "uwb_pg.spice"
+    extracted.write_text("* extracted\n")
+    assert crossings.setup(netlist=extracted).netlist == extracted
+
+
+def test_a_missing_netlist_fails_naming_it(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="nothere.spice does not exist"):
+        crossings.setup(netlist=tmp_path / "nothere.spice")
+
+
 # judging
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -148,7 +160,7 @@ def test_report_marks_each_miss():
 def test_a_failed_run_fails(tmp_path, monkeypatch):
     broken = tmp_path / "uwb_pg.spice"
     broken.write_text("* no uwb_pg here\n")
-    monkeypatch.setattr(crossings, "setup", lambda config=None: crossings.Setup(
+    monkeypatch.setattr(crossings, "setup", lambda config=None, netlist=None: crossings.Setup(
         broken, {crossings.PULSE: crossings.ROOT / "benches" / "pulse_short.sp",
                  crossings.HOLD: crossings.ROOT / "benches" / "hold.sp"}, 10e-9, 1))
     with pytest.raises(delay.SizingError, match="failed"):

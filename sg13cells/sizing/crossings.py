@@ -118,8 +118,9 @@ def rows(paths=(LIMITS, CONFIG)) -> list[Row]:
     return list(found.values())
 
 
-def setup(config: Path = CONFIG) -> Setup:
-    """The schematic, the two benches' decks and the pulse record of the sign-off configuration."""
+def setup(config: Path = CONFIG, netlist: Path | None = None) -> Setup:
+    """The schematic, the two benches' decks and the pulse record of the sign-off configuration. A netlist
+    given here, such as the extracted layout's, takes the schematic's place and must exist."""
     with Path(config).open("rb") as handle:
         data = tomllib.load(handle)
     cells = [cell for cell in data.get("cell", []) if cell.get("schematic")]
@@ -139,13 +140,17 @@ def setup(config: Path = CONFIG) -> Setup:
         period, pulses = parse_seconds(options["--period"]), int(options["--pulses"])
     except (VectorError, ValueError) as error:
         raise CrossingError(f"{config}: the post command of {PULSE}: {error}") from error
-    return Setup(ROOT / cells[0]["schematic"], {name: ROOT / benches[name]["deck"] for name in (PULSE, HOLD)},
-                 period, pulses)
+    if netlist is not None and not Path(netlist).is_file():
+        raise CrossingError(f"netlist {netlist} does not exist")
+    return Setup(Path(netlist) if netlist is not None else ROOT / cells[0]["schematic"],
+                 {name: ROOT / benches[name]["deck"] for name in (PULSE, HOLD)}, period, pulses)
 
 
-def simulate(crossings=CROSSINGS, workers: int = 2, runs: Path = RUNS, config: Path = CONFIG) -> dict[str, Path]:
-    """Both benches at every crossing, the pulse runs first so that they spread over the workers."""
-    found = setup(config)
+def simulate(crossings=CROSSINGS, workers: int = 2, runs: Path = RUNS, config: Path = CONFIG,
+             netlist: Path | None = None) -> dict[str, Path]:
+    """Both benches at every crossing, the pulse runs first so that they spread over the workers, on the
+    schematic or on the netlist given."""
+    found = setup(config, netlist)
     jobs = [(f"{corner.name}_{bench}", found.netlist, corner, found.decks[bench])
             for bench in (PULSE, HOLD) for corner in crossings]
     print(f"crossings: {len(jobs)} runs of {found.netlist.name}, {workers} at a time", flush=True)
@@ -244,13 +249,15 @@ def main(argv=None) -> int:
                                      "every row they print")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time, one folder each")
     parser.add_argument("--doc", type=Path, help="put the tables between this command's markers in a document")
+    parser.add_argument("--netlist", type=Path, help="simulate this netlist of uwb_pg, such as the extracted "
+                        "layout's, in place of the schematic")
     args = parser.parse_args(argv)
 
     # run and judge; a missed row is a result, a failed run is not
     try:
-        run = source_name()
+        run = source_name() + (f", netlist {args.netlist}" if args.netlist else ", schematic netlist")
         judged = rows()
-        figures = collect(simulate(CROSSINGS, args.workers))
+        figures = collect(simulate(CROSSINGS, args.workers, RUNS, CONFIG, args.netlist))
         verdicts = judge(judged, figures)
     except (SizingError, VectorError) as error:
         print(f"crossings: {error}", file=sys.stderr)
