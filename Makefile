@@ -49,20 +49,23 @@ netlist: $(PY)
 # Size C_d, C_o and the delay stage, write them into designs/uwb_pg.toml and the tables of doc/sizing.md,
 # then the netlist. About 90 ngspice runs; WORKERS of them at a time. LAYOUT_RATIO is the extracted tt fpeak
 # over the schematic's from the last extracted run; the schematic is aimed at the band's centre over it.
+# Its default is round 0's ratio, which aimed the committed design, so the target rebuilds that design.
 WORKERS ?= 4
-LAYOUT_RATIO ?= 1
+LAYOUT_RATIO ?= 1.116
 sizing: $(PY)
 	$(PY) -m sg13cells.sizing.differentiator --write --doc doc/sizing.md
 	$(PY) -m sg13cells.sizing.delay --workers $(WORKERS) --layout-ratio $(LAYOUT_RATIO) --write --doc doc/sizing.md
 	$(PY) -m sg13cells.blocks.uwb_pg --netlist
 
-# X's change a period over 16 settling periods at every corner, sample and supply of the benches, and the
-# least settling count that keeps each run's drift within 1 mV, into doc/uwb_pg.md. About 60 ngspice runs.
+# X's change a period over 16 settling periods at every corner, sample and supply of the benches on the
+# extracted layout, and the least settling count that keeps each run's drift within 1 mV, into doc/uwb_pg.md.
+# 61 ngspice runs.
 SETTLE_RUNS := build/signoff/uwb_pg.sim.pulse/spec/pulse/*/pulse.raw build/signoff/uwb_pg.sim.pulse_short/spec/pulse_short/*/pulse_short.raw
+SETTLE_RUN = make settling on the sources of $(shell git describe --always --dirty), $(shell date -u +%F), $(shell signoff --version), on the extracted layout: 7 corners, 40 samples at tt and the supply row's 14 runs, 16 settling periods each
 settling: gds
-	signoff sim signoff/uwb_pg.toml pulse --schematic --at settle=16
-	signoff sim signoff/uwb_pg.toml pulse_short --schematic --samples 40 --at settle=16
-	$(PY) -m sg13cells.sizing.settling $(SETTLE_RUNS) --doc doc/uwb_pg.md --run "$(RUN)"
+	signoff sim signoff/uwb_pg.toml pulse --at settle=16
+	signoff sim signoff/uwb_pg.toml pulse_short --samples 40 --at settle=16
+	$(PY) -m sg13cells.sizing.settling $(SETTLE_RUNS) --doc doc/uwb_pg.md --run "$(SETTLE_RUN)"
 
 # pulse_short and hold at the four crossings of the corners on the extracted layout (as `make wires`
 # extracts it), judged against every row they print, into doc/uwb_pg.md. 8 ngspice runs, WORKERS at a time.

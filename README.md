@@ -52,9 +52,9 @@ built yet is listed there too.
 | `make ring-check` | the guard-ring continuity check on every ringed showcase cell and on `uwb_pg` (`python -m sg13cells.checks.ring`) |
 | `make signoff` | `signoff run` for each configuration in `signoff/`, then `signoff/pending` |
 | `make netlist` | `netlists/uwb_pg.spice` from `designs/uwb_pg.toml` |
-| `make sizing` | C_d, C_o and the delay stage of `uwb_pg` into `designs/uwb_pg.toml` and the tables of `doc/sizing.md`, then the netlist (about 90 ngspice runs, `WORKERS=4` at a time) |
-| `make settling` | X's change a period over 16 settling periods at every corner, sample and supply of the testbenches, and the least settling count, into `doc/uwb_pg.md` (61 ngspice runs through `signoff sim`) |
-| `make crossings` | `pulse_short` and `hold` at the crossings of the corners (ss cold, ff hot at 1.08 V, each MOS corner against the opposite passives), judged against every row they print, into `doc/uwb_pg.md` (8 ngspice runs) |
+| `make sizing` | C_d, C_o and the delay stage of `uwb_pg` into `designs/uwb_pg.toml` and the tables of `doc/sizing.md`, then the netlist (about 90 ngspice runs, `WORKERS=4` at a time; `LAYOUT_RATIO` aims the schematic by the layout's fpeak over the schematic's) |
+| `make settling` | X's change a period over 16 settling periods at every corner, sample and supply of the testbenches on the extracted layout, and the least settling count, into `doc/uwb_pg.md` (61 ngspice runs through `signoff sim`) |
+| `make crossings` | `pulse_short` and `hold` at the crossings of the corners (ss cold, ff hot at 1.08 V, each MOS corner against the opposite passives) on the extracted layout, judged against every row they print, into `doc/uwb_pg.md` (8 ngspice runs) |
 | `make wires` | `uwb_pg` extracted with wire resistance by `signoff extract`, then the wire resistance of X, OUT and LD (`python -m sg13cells.measure.wires`) |
 | `make mc400` | `pulse_short` over 400 fixed-seed mismatch samples at tt through `signoff sim`, then the spread of fpeak, vpp, x_drift and fall_ratio and the histogram `doc/mc400_fpeak.png` into `doc/uwb_pg.md` (`python -m sg13cells.measure.mc`; 414 ngspice runs, not part of CI) |
 
