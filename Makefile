@@ -73,13 +73,13 @@ crossings: gds
 	signoff extract signoff/uwb_pg.toml uwb_pg
 	$(PY) -m sg13cells.sizing.crossings --workers $(WORKERS) --netlist build/extracted/uwb_pg.spice --doc doc/uwb_pg.md
 
-# pulse_short over 400 fixed-seed mismatch samples at tt (and the bench's 14-run supply row), then the fpeak
-# histogram (doc/mc400_fpeak.png) and the spread of each figure into doc/uwb_pg.md. Not part of CI: 414 ngspice
-# runs, about 13 minutes on 8 shared cores.
+# pulse_short over 400 fixed-seed mismatch samples at tt (and the bench's 14-run supply row) on the extracted
+# layout, then the fpeak histogram (doc/mc400_fpeak.png) and the spread of each figure into doc/uwb_pg.md.
+# Not part of CI: 414 ngspice runs.
 MC_SAMPLES := 400
-MC_RUN = make mc400 on the sources of $(shell git describe --always --dirty), $(shell date -u +%F), $(shell signoff --version)
+MC_RUN = make mc400 on the sources of $(shell git describe --always --dirty), $(shell date -u +%F), $(shell signoff --version), extracted layout
 mc400: gds
-	signoff sim signoff/uwb_pg.toml pulse_short --schematic --samples $(MC_SAMPLES)
+	signoff sim signoff/uwb_pg.toml pulse_short --samples $(MC_SAMPLES)
 	$(PY) -m sg13cells.measure.mc build/signoff/uwb_pg.sim.pulse_short --samples $(MC_SAMPLES) \
 		--png doc/mc400_fpeak.png --doc doc/uwb_pg.md --run "$(MC_RUN)"
 

@@ -193,8 +193,10 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
      - Parts re-split inside 50 min with the install counted; the extracted run at most 4 times the
        schematic's, cuts named in order.
      - README's measured times: the extracted tt ``pulse`` run against the schematic's in one
-       sitting; the 2-core timing of the whole extracted run and the stage times of ``.ci/run`` are
-       not measured yet
+       sitting (3.7 times with the whole command, 4.2 to 4.4 times for ngspice alone), and the 2-core
+       ``.ci/run`` of commit ae48a7f with its stage times: ``signoff run signoff/uwb_pg.toml`` with
+       its faults in 21 min 54 s, the whole run in 25 min 12 s. The ngspice ratio is past 4 times; a
+       larger maximum step cost up to 12.7 % of vpp and was not taken
    * - 24
      - The energy row's text named a 16-pulse record that runs at tt only.
      - low

@@ -60,7 +60,7 @@ built yet is listed there too.
 
 ## Measured times
 
-Taken on this machine on 2026-12-22 (`nproc` gives 8; the budgets assume 2 cores).
+Taken on this machine on 2026-12-22 and 2026-12-23 (`nproc` gives 8; the budgets assume 2 cores).
 
 | step | wall time | budget | run |
 |---|---|---|---|
@@ -71,6 +71,10 @@ Taken on this machine on 2026-12-22 (`nproc` gives 8; the budgets assume 2 cores
 | `signoff run signoff/primitives.toml`, 6 cores | 27.7 s | 8 min | commit 17afbd2 |
 | `signoff run signoff/uwb_pg.toml`, 2 cores (`taskset -c 0,1`) | 4 min 36 s | 30 min | commit 17afbd2 |
 | `signoff run signoff/uwb_pg.toml` on the extracted layout, 8 cores | 338 s in the spec check | 30 min on 2 cores | commit 3dcb837 |
+| `.ci/run`, clean clone, empty HOME, 2 cores (`taskset -c 0,1`) | 25 min 12 s | 50 min | commit ae48a7f |
+| `signoff run signoff/uwb_pg.toml` with its faults on the extracted layout, 2 cores (inside that `.ci/run`) | 21 min 54 s (spec 1066 s, faults 247 s) | 30 min | commit ae48a7f |
+| pytest, 954 tests (inside that `.ci/run`) | 1 min 49 s | 5 min | commit ae48a7f |
+| `signoff run signoff/primitives.toml`, 2 cores (inside that `.ci/run`) | 54.7 s | 8 min | commit ae48a7f |
 | `signoff sim signoff/uwb_pg.toml pulse --corner tt`, one core (`taskset -c 3`), extracted against schematic | 31.4 s against 8.5 s, 3.7 times | 4 times | commit 3dcb837 |
 | `make sizing`, 4 workers, cores shared with other jobs | 7 min 19 s | | commit 7c86604 |
 | `make settling`, 61 runs | 2 min 49 s | | commit d17e77b |
@@ -86,8 +90,18 @@ faults 2/2. Lock is N/A in a clone with no `../shared` beside it; in the working
 
 The two `pulse` runs at tt were timed in one sitting, twice each, with the whole `signoff sim` command
 (33.1 and 31.4 s extracted, 10.3 and 8.5 s schematic). ngspice alone on the same decks took 31.5 and
-34.5 s against 7.5 and 7.8 s, 4.2 to 4.4 times, which is past the plan's 4 times (section 9), so its
-cuts apply. The whole extracted run has not been timed on 2 cores yet.
+34.5 s against 7.5 and 7.8 s, 4.2 to 4.4 times, which is past the plan's 4 times (section 9).
+
+The 2-core `.ci/run` of commit ae48a7f printed these stage times: install 30.1 s, pytest 109.3 s, gds
+3.5 s, ring-check 0.7 s, signoff primitives 54.7 s, signoff uwb_pg 1313.6 s, total 1511.9 s. Both
+`signoff run` verdicts were SIGNOFF PASS. The other 6 cores ran `signoff sim` jobs of the settling study
+at the same time, so the figures may be a little slow. The budgets hold, so no cut was made to the
+benches. The first cut that the plan's section 9 names, fewer time points while idle, was tried on the
+tt `pulse` deck of the extracted layout that `signoff sim` wrote on the sources of ae48a7f, with its
+`tran` line changed, on one core that other runs shared. ngspice has no maximum
+step by interval. A maximum step of 20 or 50 ps over the whole run, with the step set by ngspice's
+error control, took 13.2 and 8.4 s against 44.7 s at 5 ps, but gave vpp 2.4 and 12.7 % low (487 and
+436 against 499 mV), so it was not taken.
 
 ## Where things are
 
