@@ -138,8 +138,11 @@ The locked row judges the systematic part only. With random device mismatch, sta
 (0.3 and 0.6 um wide) differ by more than 2 % in most samples. Widen the stage where random matching
 counts, since the delay spread falls roughly as one over the square root of the gate area.
 
-The schematic netlist carries no source and drain areas, so its stage delay reads about 9 % under the
-extracted one at tt.
+At tt the extracted stage is about 9 % slower than the schematic one. The schematic's device lines give
+no source and drain areas, so the kit's model computes them from w, and they keep the model's default
+`pre_layout=1`, an allowance for the capacitance at the gate's edges. The extracted lines carry the
+drawn areas, `pre_layout=0` and the wiring. Which of these sets the 9 % was not separated by a run
+(`doc/uwb_pg.md`, Schematic against layout, separates them for the pulse generator).
 
 ### Cross-checks
 

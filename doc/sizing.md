@@ -371,11 +371,13 @@ judged without mismatch, so this is a yield estimate rather than a row.
 
 ## Limits of this study
 
-These figures are from the schematic netlist, which has no wiring and, like every netlist the library
-writes, no drain and source areas on its devices. The models then give each device a full source and
-drain area of its own, larger than the shared diffusions of the layout, which is one likely reason the
-schematic is 11.6 % slower than the extracted layout. The `pulse` testbench settles for 5 periods, the
-count that `make settling` measured where X settles slowest (`doc/uwb_pg.md`), before it records 2.
+These figures are from the schematic netlist, which has no wiring, and whose devices keep the kit's
+default `pre_layout=1`, an allowance for the capacitance at the gate's edges. signoff's extracted
+netlist sets `pre_layout=0` and adds the extracted wiring, which is less than the allowance, so the
+schematic is 11.6 % slower than the extracted layout (`doc/uwb_pg.md`, Schematic against layout, with
+the risk this leaves). The `pulse` testbench settles for 5 periods before it records 2. On the
+extracted layout `make settling` asks 7 for its own 1 mV bound, and `doc/uwb_pg.md` (Settling of X)
+gives why the decks keep 5.
 The sweep's own mismatch samples draw the MOS deviations only, while signoff's 40 samples also draw
 the MIM's. C_x is a single small-signal value at tt with the devices off. The FCC margin, the in-band
 energy share and the figures of the `pulse_short`, `prr` and `energy16` testbenches are not measured

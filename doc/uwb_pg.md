@@ -315,6 +315,10 @@ Round 0, the first layout (commit 3dcb837, MP and MN fingers of 4.0 and 2.0 um, 
 1.155 um), met every row as well, with fpeak from 3.260 to 4.736 GHz and vpp down to 252.6 mV at
 ss_bcs_hot.
 
+These figures rest on signoff's extracted netlist, which drops the kit's pre-layout allowance at the
+gate's edges. Kept on top of the extraction, that allowance moves fpeak at ss_wcs_hot to 2.536 GHz
+(Schematic against layout, below).
+
 ### Schematic against layout
 
 The layout's tap buffers have one finger of 4.0 and 8.0 um (`designs/uwb_pg.toml`), where the sized
@@ -324,11 +328,43 @@ to 3.573 GHz and vpp from 504 to 451 mV (`signoff sim signoff/uwb_pg.toml pulse 
 while the extracted layout gives 3.988 GHz and 486 mV. A probe of one delay stage (wn 0.55, wp
 1.155 um) driving the buffer at tt shows the first part: the stage's falling delay is 74.2 ps into the
 one-finger buffer and 66.8 ps into the four-finger one, so the models give the one-finger buffer a
-larger input load. The layout runs faster than its own schematic. The likely reason is the junction
-areas of the NAND2 and NOR2 outputs: each device line of the schematic takes a full source and drain
-area (w x 0.34 um), while the extracted lines carry the drawn areas, where two devices share the output
-and middle diffusions. That reason was not isolated by a run. The results on the schematic below are
-of the four-finger buffer.
+larger input load.
+
+The layout also runs faster than its own schematic, and the reason is the kit's `pre_layout` switch.
+Every MOS line of the schematic takes the kit's default `pre_layout=1`, which adds an allowance for the
+capacitance at the gate's edges (a longer overlap and charge length in the model). The extracted
+netlist that signoff writes sets `pre_layout=0` on every device and adds the extracted wiring in its
+place. An operating-point run of one 1 um by 0.13 um device at tt, with gate and drain at 0.6 V, puts
+the allowance at 0.39 fF per um of gate width for the NMOS and 0.47 fF/um for the PMOS, a third or
+more of the gate's whole capacitance. The runs below separate the two parts. They use the tt decks
+that `signoff sim signoff/uwb_pg.toml pulse` wrote on the design of commits ae48a7f to 430eca5
+(schematic and extracted), and the extracted deck with the ss_wcs_hot model sections and 125 C, which
+gives signoff's ss_wcs_hot figures back. Each was run by ngspice on one core with the `pre_layout`
+value of every device set as shown, and measured by `python -m sg13cells.measure.pulse`.
+
+| netlist | pre_layout | corner | vpp (mV) | fpeak (GHz) | bw10 (MHz) | energy (pJ) |
+|---|---|---|---|---|---|---|
+| schematic | 0 | tt | 754 | 4.727 | 3555 | 2.04 |
+| schematic (signoff's) | 1 | tt | 465 | 3.600 | 2586 | 2.94 |
+| extracted (signoff's) | 0 | tt | 499 | 4.014 | 2852 | 2.38 |
+| extracted | 1 | tt | 305 | 3.166 | 2245 | 3.22 |
+| extracted (signoff's) | 0 | ss_wcs_hot | 292 | 3.282 | 2407 | 2.43 |
+| extracted | 1 | ss_wcs_hot | 170 | 2.536 | 1835 | 3.20 |
+
+The extracted wiring lowers fpeak by 15 % from the bare schematic, and the allowance lowers it by 24 %,
+so the schematic with its allowance is slower than the extracted layout without it. The junction areas
+of the NAND2 and NOR2 gates are not the reason: the tt schematic with the drawn areas of the layout on
+those 8 devices gave fpeak 3.601 GHz and vpp 470 mV.
+
+This is the block's largest open risk. The signed-off figures hold only if the extraction gives back
+what `pre_layout=0` takes away. For the narrow delay stages it gives more (0.70 fF from each tap's gate
+to its drain, 0.41 fF per um of the stage's width), but that is wiring. For the wide shaping devices
+it gives far less: MP2's 54.6 um gate couples 1.9 fF to X and 11.2 fF in all, where the allowance is
+about 26 fF. With the allowance kept on top of the extraction, which counts the wiring near the gate
+twice and so bounds the capacitance from above, fpeak falls to 2.536 GHz and vpp to 170 mV at
+ss_wcs_hot, outside the band and under the 250 mV row. No locked row judges this case, and no run here
+shows which of the two netlists silicon follows. The schematic figures below are those of the kit's
+default, `pre_layout=1`.
 
 ## Results on the schematic
 
