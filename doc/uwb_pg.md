@@ -357,17 +357,18 @@ of the NAND2 and NOR2 gates are not the reason: the tt schematic with the drawn 
 those 8 devices gave fpeak 3.601 GHz and vpp 470 mV.
 
 This is the block's largest open risk. The signed-off figures hold only if the extraction gives back
-what `pre_layout=0` takes away. For the narrow delay stages it gives more (0.70 fF from each tap's gate
-to its drain, 0.41 fF per um of the stage's width), but that is wiring. For the wide shaping devices
-it gives far less: MP2's 54.6 um gate couples 1.9 fF to X and 11.2 fF in all, where the allowance is
-about 26 fF. On one device alone the gap is the same: `signoff extract signoff/primitives.toml
-nmos_ptap_ring` gives the library's two 1 um NMOS fingers 0.068 fF from gate to drain and 0.041 fF from
-gate to source, 0.05 fF per um of gate width against an allowance of 0.39 fF/um, so the extraction
-does not hold the capacitance inside the device that `pre_layout=0` leaves out. With the allowance kept on top of the extraction, which counts the wiring near the gate
-twice and so bounds the capacitance from above, fpeak falls to 2.536 GHz and vpp to 170 mV at
-ss_wcs_hot, outside the band and under the 250 mV row. No locked row judges this case, and no run here
-shows which of the two netlists silicon follows. The schematic figures below are those of the kit's
-default, `pre_layout=1`.
+what `pre_layout=0` takes away. For the narrow delay stages the extracted wiring from each tap's gate to
+its drain (0.70 fF, 0.41 fF per um of the stage's width) is larger than the allowance's own gate-to-drain
+part (0.13 fF/um in the operating-point run). For the wide shaping devices it gives far less: MP2's
+54.6 um gate couples 1.9 fF to X and 11.2 fF in all, where the whole allowance is about 26 fF. On one
+device alone the gap is the same: `signoff extract signoff/primitives.toml nmos_ptap_ring` gives the
+library's two 1 um NMOS fingers 0.068 fF from gate to drain and 0.041 fF from gate to source, 0.05 fF
+per um of gate width against an allowance of 0.39 fF/um, so the extraction holds little of the
+capacitance that `pre_layout=0` leaves out. With the allowance kept on top of the extraction, which
+counts the wiring near the gate twice and so bounds the capacitance from above, fpeak falls to
+2.536 GHz and vpp to 170 mV at ss_wcs_hot, outside the band and under the 250 mV row. No locked row
+judges this case, and no run here shows which of the two netlists silicon follows. The schematic
+figures below are those of the kit's default, `pre_layout=1`.
 
 ## Results on the schematic
 
