@@ -375,7 +375,9 @@ figures below are those of the kit's default, `pre_layout=1`.
 These are the figures of the sized schematic before the layout, with four-finger tap buffers. They are
 from `signoff run signoff/uwb_pg.toml` on the sources of 17afbd2 (2026-12-22,
 signoff 1.6c, on 2 cores), read from each run's printed figures. The verdict is SIGNOFF OPEN: every
-`ROW/schematic` item passes, and each row itself waits on `signoff/pending` for the layout.
+`ROW/schematic` item passes, and each row itself waits on `signoff/pending` for the layout. The
+schematic of the current design (round 1, one-finger tap buffers) has its corner table in
+`doc/sizing.md`.
 
 | corner | vpp (mV) | fpeak (GHz) | bw10 (MHz) | energy (pJ) | inband (%) | FCC margin (dB) | fall ratio | X drift (mV) | held high / low (uA) |
 |---|---|---|---|---|---|---|---|---|---|
