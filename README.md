@@ -77,9 +77,12 @@ Taken on this machine on 2026-12-22 and 2026-12-23 (`nproc` gives 8; the budgets
 | `signoff run signoff/primitives.toml`, 2 cores (inside that `.ci/run`) | 54.7 s | 8 min | commit ae48a7f |
 | `signoff sim signoff/uwb_pg.toml pulse --corner tt`, one core (`taskset -c 3`), extracted against schematic | 31.4 s against 8.5 s, 3.7 times | 4 times | commit 3dcb837 |
 | `make sizing`, 4 workers, cores shared with other jobs | 7 min 19 s | | commit 7c86604 |
-| `make settling`, 61 runs | 2 min 49 s | | commit d17e77b |
-| `make crossings`, 4 workers | 15 s | | commit 0d2952f |
-| `make mc400`, its `signoff sim` of 414 runs | 8 min 0 s | | commit 1b49b3c |
+| `make settling`, 61 runs on the schematic | 2 min 49 s | | commit d17e77b |
+| its two `signoff sim` runs on the extracted layout, 6 cores (`taskset -c 2-7`) beside the 2-core CI run | 15 min 6 s | | commit ae48a7f |
+| `make crossings`, 4 workers, schematic | 15 s | | commit 0d2952f |
+| `make crossings`, 6 workers, extracted layout | about 2 min 30 s | | commit 3b0c128 |
+| `make mc400`, its `signoff sim` of 414 runs, schematic | 8 min 0 s | | commit 1b49b3c |
+| `make mc400` whole, extracted layout, 8 cores | 29 min 13 s | | commit 430eca5 |
 
 The `signoff run signoff/uwb_pg.toml` of commit 17afbd2 (signoff 1.6c) simulated 394 clock periods
 (`doc/uwb_pg.md`, Testbenches) and 7 held-clock operating points on the schematic netlist, 275 s of
