@@ -80,7 +80,7 @@ Taken on this machine on 2026-12-22 and 2026-12-23 (`nproc` gives 8; the budgets
 | `make settling`, 61 runs on the schematic | 2 min 49 s | | commit d17e77b |
 | its two `signoff sim` runs on the extracted layout, 6 cores (`taskset -c 2-7`) beside the 2-core CI run | 15 min 6 s | | commit ae48a7f |
 | `make crossings`, 4 workers, schematic | 15 s | | commit 0d2952f |
-| `make crossings`, 6 workers, extracted layout | about 2 min 30 s | | commit 3b0c128 |
+| `make crossings`, 6 workers, extracted layout, 8 cores | 48.9 s | | commit 5c4574b |
 | `make mc400`, its `signoff sim` of 414 runs, schematic | 8 min 0 s | | commit 1b49b3c |
 | `make mc400` whole, extracted layout, 8 cores | 29 min 13 s | | commit 430eca5 |
 
