@@ -127,7 +127,7 @@ netlist and under a layout fault (finding 18). signoff's pex extracts the block 
 Two extractions of the same layout by `signoff extract` are not identical files. The names of the
 pieces of a net (`LD__label2xt27` against `LD__label2xt26`) and the order of the lines change from run to
 run. Four `make crossings` runs of 2026-12-23, each after its own extraction, gave figures that differ
-by up to 0.2 mV in vpp, 0.3 % in X's drift and 2.5 % in the fall ratio (0.002344 and 0.002399 at
+by up to 0.2 mV in vpp, 0.4 % in X's drift and 2.3 % in the fall ratio (0.002344 and 0.002399 at
 ff_passives_wcs), which is far inside every row but shows that the last digits of these figures are
 not repeatable.
 
