@@ -136,7 +136,7 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
      - medium
      - Settle naturally from the operating point for a measured count; ``pulse`` records 2 periods,
        ``pulse_short`` 1.
-     - ``benches/pulse.sp``, ``pulse_short.sp`` and ``energy16.sp`` settle 5 periods from the
+     - ``benches/pulse.sp``, ``pulse_short.sp`` and ``energy16.sp`` settle 7 periods from the
        operating point; ``tests/test_uwb_pg_benches.py::test_no_initial_condition_on_x``
    * - 17
      - A one-shot with a sharp fall gives a second, inverted pulse; fpeak and vpp still pass while bw10
