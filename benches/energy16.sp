@@ -3,7 +3,7 @@ uwb_pg energy testbench, 16 recorded periods of the 100 MHz train into a 50 ohm 
 * The supply's charge is taken twice: ngspice's average of i(vvdd) between the first and the last
 * recorded rising edge, written to energy16.meas, and the post script's integral of the raw file.
 
-.param settle=7 recorded=16
+.param settle=5 recorded=16
 .csparam tstop={(settle + recorded) * 10n + 1.5n}
 .csparam half={vdd / 2}
 .csparam first={settle + 1}

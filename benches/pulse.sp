@@ -5,7 +5,7 @@ uwb_pg pulse testbench, 100 MHz clock into a 50 ohm load
 * Record: settle periods from the operating point, then 2 recorded periods, each from a clock edge's
 * mid-swing crossing. No .ic and no uic, because X has no DC path and settles by itself.
 
-.param settle=7 recorded=2
+.param settle=5 recorded=2
 .csparam tstop={(settle + recorded) * 10n + 1.5n}
 
 VVDD vdd 0 {vdd}

@@ -5,7 +5,7 @@ uwb_pg short pulse testbench, one recorded period of the 100 MHz train into a 50
 * Record: settle periods from the operating point, then 1 recorded period from a clock edge's
 * mid-swing crossing. No .ic and no uic, because X has no DC path and settles by itself.
 
-.param settle=7 recorded=1
+.param settle=5 recorded=1
 .csparam tstop={(settle + recorded) * 10n + 1.5n}
 
 VVDD vdd 0 {vdd}

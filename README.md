@@ -74,6 +74,8 @@ Taken on this machine on 2026-12-22 and 2026-12-23 (`nproc` gives 8; the budgets
 | `.ci/run`, clean clone, empty HOME, 2 cores (`taskset -c 0,1`) | 25 min 12 s | 50 min | commit ae48a7f |
 | `signoff run signoff/uwb_pg.toml` with its faults on the extracted layout, 2 cores (inside that `.ci/run`) | 21 min 54 s (spec 1066 s, faults 247 s) | 30 min | commit ae48a7f |
 | pytest, 954 tests (inside that `.ci/run`) | 1 min 49 s | 5 min | commit ae48a7f |
+| `.ci/run`, clean clone, empty HOME, 2 cores, testbenches settling 7 periods | 36 min 20 s | 50 min | commit e72b205 |
+| `signoff run signoff/uwb_pg.toml` with its faults, 2 cores (inside that `.ci/run`), 7 settling periods | 32 min 5 s (spec 1568 s, faults 357 s) | 30 min, missed | commit e72b205 |
 | `signoff run signoff/primitives.toml`, 2 cores (inside that `.ci/run`) | 54.7 s | 8 min | commit ae48a7f |
 | `signoff sim signoff/uwb_pg.toml pulse --corner tt`, one core (`taskset -c 3`), extracted against schematic | 31.4 s against 8.5 s, 3.7 times | 4 times | commit 3dcb837 |
 | `make sizing`, 4 workers, cores shared with other jobs | 7 min 19 s | | commit 7c86604 |
@@ -104,7 +106,18 @@ tt `pulse` deck of the extracted layout that `signoff sim` wrote on the sources 
 `tran` line changed, on one core that other runs shared. ngspice has no maximum
 step by interval. A maximum step of 20 or 50 ps over the whole run, with the step set by ngspice's
 error control, took 13.2 and 8.4 s against 44.7 s at 5 ps, but gave vpp 2.4 and 12.7 % low (487 and
-436 against 499 mV), so it was not taken.
+436 against 499 mV), so it was not taken. Tighter error control with a larger maximum step (trtol 1,
+reltol 1e-4, 50 ps) took 23.9 s against 31 to 45 s and gave vpp 0.34 % low and the Fourier check
+0.051 dB instead of 0.022 dB, and was not taken either.
+
+The run of commit e72b205 settled the testbenches for 7 periods, the count that keeps X within 1 mV
+on the extracted layout (`doc/uwb_pg.md`, Settling of X). Its stage times were install 37.1 s, pytest
+142.7 s, gds 5.3 s, ring-check 1.1 s, signoff primitives 68.5 s, signoff uwb_pg 1925.1 s and total
+2179.8 s, with only the three one-core ngspice runs of the step trial above on another core for 4 of
+its minutes. The pytest and primitives stages took about 30 % longer than in the run of ae48a7f, so the
+machine ran slower then. Scaled by that, the uwb_pg stage would have taken about 25 min, but as
+measured it is past 30 min, and the budget has to hold on the slow days as well, so the testbenches
+went back to 5 settling periods.
 
 ## Where things are
 
