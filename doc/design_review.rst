@@ -196,9 +196,10 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
        schematic's, cuts named in order.
      - README's measured times: the extracted tt ``pulse`` run against the schematic's in one
        sitting (3.7 times with the whole command, 4.2 to 4.4 times for ngspice alone), and the 2-core
-       ``.ci/run`` of commit ae48a7f with its stage times: ``signoff run signoff/uwb_pg.toml`` with
-       its faults in 21 min 54 s, the whole run in 25 min 12 s. The ngspice ratio is past 4 times; a
-       larger maximum step cost up to 12.7 % of vpp and was not taken
+       ``.ci/run`` of commit d6227ee with its stage times: ``signoff run signoff/uwb_pg.toml`` with
+       its faults in 22 min 8 s, the whole run in 26 min 13 s. The ngspice ratio is past 4 times; a
+       larger maximum step cost up to 12.7 % of vpp and was not taken. With 7 settling periods
+       (commit e72b205) the uwb_pg stage took 32 min 5 s, so the testbenches keep 5
    * - 24
      - The energy row's text named a 16-pulse record that runs at tt only.
      - low

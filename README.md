@@ -74,6 +74,9 @@ Taken on this machine on 2026-12-22 and 2026-12-23 (`nproc` gives 8; the budgets
 | `.ci/run`, clean clone, empty HOME, 2 cores (`taskset -c 0,1`) | 25 min 12 s | 50 min | commit ae48a7f |
 | `signoff run signoff/uwb_pg.toml` with its faults on the extracted layout, 2 cores (inside that `.ci/run`) | 21 min 54 s (spec 1066 s, faults 247 s) | 30 min | commit ae48a7f |
 | pytest, 954 tests (inside that `.ci/run`) | 1 min 49 s | 5 min | commit ae48a7f |
+| `.ci/run`, clean clone, empty HOME, 2 cores (`taskset -c 0,1`), nothing else running | 26 min 13 s | 50 min | commit d6227ee |
+| `signoff run signoff/uwb_pg.toml` with its faults, 2 cores (inside that `.ci/run`) | 22 min 8 s (spec 1074 s, faults 253 s) | 30 min | commit d6227ee |
+| pytest, 953 tests and 3 expected failures (inside that `.ci/run`) | 2 min 11 s | 5 min | commit d6227ee |
 | `.ci/run`, clean clone, empty HOME, 2 cores, testbenches settling 7 periods | 36 min 20 s | 50 min | commit e72b205 |
 | `signoff run signoff/uwb_pg.toml` with its faults, 2 cores (inside that `.ci/run`), 7 settling periods | 32 min 5 s (spec 1568 s, faults 357 s) | 30 min, missed | commit e72b205 |
 | `signoff run signoff/primitives.toml`, 2 cores (inside that `.ci/run`) | 54.7 s | 8 min | commit ae48a7f |
@@ -118,6 +121,12 @@ its minutes. The pytest and primitives stages took about 30 % longer than in the
 machine ran slower then. Scaled by that, the uwb_pg stage would have taken about 25 min, but as
 measured it is past 30 min, and the budget has to hold on the slow days as well, so the testbenches
 went back to 5 settling periods.
+
+The run of commit d6227ee, with 5 settling periods again and nothing else on the machine, printed
+install 35.6 s, pytest 130.8 s, gds 5.3 s, ring-check 0.8 s, signoff primitives 71.9 s, signoff uwb_pg
+1328.1 s and total 1572.5 s, with SIGNOFF PASS for both configurations. Its pytest stage was as slow as
+in the run of e72b205, so on the same machine the two extra settling periods cost the uwb_pg stage
+597 s, 45 %.
 
 ## Where things are
 
