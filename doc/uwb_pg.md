@@ -302,6 +302,10 @@ was SIGNOFF PASS.
 | sf | 530 | 4.009 | 2858 | 2.45 | 84.8 | -8.7 | 0.0020 | 0.169 | 0.010 / 0.010 |
 | fs | 464 | 4.002 | 2831 | 2.31 | 83.8 | -7.9 | 0.0025 | 0.379 | 0.008 / 0.010 |
 
+The 2-core `.ci/run` of commit d6227ee (2026-12-23, SIGNOFF PASS) gave the same figures to the digits
+shown, apart from the last digit of the fall ratio at four corners (0.0027 at ss_bcs_hot, for one) and
+of fpeak at ff_bcs_hot (4.566 GHz), which moves between extractions (Labels and extraction).
+
 fpeak keeps 5.9 % to the lower band edge at ss_wcs_hot and 6.6 % to the upper one at ff_bcs_cold, so
 the design's own target of 3 % at both edges holds without a trim. vpp keeps 3.6 % at ss_bcs_hot
 (259.1 mV against 250 mV). Over the 40 samples at tt fpeak runs from 3.878 to 4.144 GHz with mean
