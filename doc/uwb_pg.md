@@ -303,8 +303,9 @@ was SIGNOFF PASS.
 | fs | 464 | 4.002 | 2831 | 2.31 | 83.8 | -7.9 | 0.0025 | 0.379 | 0.008 / 0.010 |
 
 The 2-core `.ci/run` of commit d6227ee (2026-12-23, SIGNOFF PASS) gave the same figures to the digits
-shown, apart from the last digit of the fall ratio at four corners (0.0027 at ss_bcs_hot, for one) and
-of fpeak at ff_bcs_hot (4.566 GHz), which moves between extractions (Labels and extraction).
+shown, apart from the last digit of the fall ratio at four corners (0.0027 at ss_bcs_hot, for one), of
+X's drift at three, and of fpeak (4.566 GHz) and the held current with the clock high (1.355 uA) at
+ff_bcs_hot. Such digits move between extractions (Labels and extraction).
 
 fpeak keeps 5.9 % to the lower band edge at ss_wcs_hot and 6.6 % to the upper one at ff_bcs_cold, so
 the design's own target of 3 % at both edges holds without a trim. vpp keeps 3.6 % at ss_bcs_hot
