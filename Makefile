@@ -9,7 +9,7 @@ STAGE := scripts/stage
 
 RING_CELLS := uwb_pg nmos_ptap_ring pmos_ntap_ring inv_2l_ptap_ring pair_id_w1_nf4 pair_id_w2_nf8 pair_cc_w1_nf4 pair_cc_w2_nf8 pair_id_pmos_w1_nf4 pair_cc_pmos_w1_nf4 mirror_nmos_x1 mirror_pmos_x1x2
 
-.PHONY: all venv gds png ring-check signoff test pytest clean netlist sizing settling crossings mc400 wires
+.PHONY: all venv gds png ring-check signoff test pytest clean netlist sizing settling crossings mc400 extract wires
 
 all: gds signoff
 
@@ -67,10 +67,9 @@ settling: gds
 	signoff sim signoff/uwb_pg.toml pulse_short --samples 40 --at settle=16
 	$(PY) -m sg13cells.sizing.settling $(SETTLE_RUNS) --doc doc/uwb_pg.md --run "$(SETTLE_RUN)"
 
-# pulse_short and hold at the four crossings of the corners on the extracted layout (as `make wires`
-# extracts it), judged against every row they print, into doc/uwb_pg.md. 8 ngspice runs, WORKERS at a time.
-crossings: gds
-	signoff extract signoff/uwb_pg.toml uwb_pg
+# pulse_short and hold at the four crossings of the corners on the extracted layout, judged against every
+# row they print, into doc/uwb_pg.md. 8 ngspice runs, WORKERS at a time.
+crossings: extract
 	$(PY) -m sg13cells.sizing.crossings --workers $(WORKERS) --netlist build/extracted/uwb_pg.spice --doc doc/uwb_pg.md
 
 # pulse_short over 400 fixed-seed mismatch samples at tt (and the bench's 14-run supply row) on the extracted
@@ -83,9 +82,12 @@ mc400: gds
 	$(PY) -m sg13cells.measure.mc build/signoff/uwb_pg.sim.pulse_short --samples $(MC_SAMPLES) \
 		--png doc/mc400_fpeak.png --doc doc/uwb_pg.md --run "$(MC_RUN)"
 
-# uwb_pg extracted with wire resistance (build/extracted/uwb_pg.spice), then the wire resistance of X, OUT and LD
-wires: gds
+# uwb_pg extracted with wire resistance into build/extracted/uwb_pg.spice
+extract: gds
 	signoff extract signoff/uwb_pg.toml uwb_pg
+
+# The wire resistance of X, OUT and LD on that extraction
+wires: extract
 	$(PY) -m sg13cells.measure.wires build/extracted/uwb_pg.spice
 
 pytest: $(PY)

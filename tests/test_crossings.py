@@ -76,7 +76,6 @@ def test_setup_follows_the_configuration():
     assert found.decks[crossings.PULSE].name == "pulse_short.sp" and found.decks[crossings.HOLD].name == "hold.sp"
 
 
-
 def test_a_given_netlist_takes_the_schematics_place(tmp_path):
     extracted = tmp_path / "uwb_pg.spice"
     extracted.write_text("* extracted\n")

@@ -55,8 +55,9 @@ built yet is listed there too.
 | `make sizing` | C_d, C_o and the delay stage of `uwb_pg` into `designs/uwb_pg.toml` and the tables of `doc/sizing.md`, then the netlist (about 90 ngspice runs, `WORKERS=4` at a time; `LAYOUT_RATIO` aims the schematic by the layout's fpeak over the schematic's) |
 | `make settling` | X's change a period over 16 settling periods at every corner, sample and supply of the testbenches on the extracted layout, and the least settling count, into `doc/uwb_pg.md` (61 ngspice runs through `signoff sim`) |
 | `make crossings` | `pulse_short` and `hold` at the crossings of the corners (ss cold, ff hot at 1.08 V, each MOS corner against the opposite passives) on the extracted layout, judged against every row they print, into `doc/uwb_pg.md` (8 ngspice runs) |
+| `make extract` | `uwb_pg` extracted with wire resistance by `signoff extract` into `build/extracted/uwb_pg.spice` |
 | `make wires` | `uwb_pg` extracted with wire resistance by `signoff extract`, then the wire resistance of X, OUT and LD (`python -m sg13cells.measure.wires`) |
-| `make mc400` | `pulse_short` over 400 fixed-seed mismatch samples at tt through `signoff sim`, then the spread of fpeak, vpp, x_drift and fall_ratio and the histogram `doc/mc400_fpeak.png` into `doc/uwb_pg.md` (`python -m sg13cells.measure.mc`; 414 ngspice runs, not part of CI) |
+| `make mc400` | `pulse_short` over 400 fixed-seed mismatch samples at tt on the extracted layout through `signoff sim`, then the spread of fpeak, vpp, x_drift and fall_ratio and the histogram `doc/mc400_fpeak.png` into `doc/uwb_pg.md` (`python -m sg13cells.measure.mc`; 414 ngspice runs, not part of CI) |
 
 ## Measured times
 
@@ -74,12 +75,12 @@ Taken on this machine on 2026-12-22 and 2026-12-23 (`nproc` gives 8; the budgets
 | `.ci/run`, clean clone, empty HOME, 2 cores (`taskset -c 0,1`) | 25 min 12 s | 50 min | commit ae48a7f |
 | `signoff run signoff/uwb_pg.toml` with its faults on the extracted layout, 2 cores (inside that `.ci/run`) | 21 min 54 s (spec 1066 s, faults 247 s) | 30 min | commit ae48a7f |
 | pytest, 954 tests (inside that `.ci/run`) | 1 min 49 s | 5 min | commit ae48a7f |
+| `signoff run signoff/primitives.toml`, 2 cores (inside that `.ci/run`) | 54.7 s | 8 min | commit ae48a7f |
 | `.ci/run`, clean clone, empty HOME, 2 cores (`taskset -c 0,1`), nothing else running | 26 min 13 s | 50 min | commit d6227ee |
 | `signoff run signoff/uwb_pg.toml` with its faults, 2 cores (inside that `.ci/run`) | 22 min 8 s (spec 1074 s, faults 253 s) | 30 min | commit d6227ee |
 | pytest, 953 tests and 3 expected failures (inside that `.ci/run`) | 2 min 11 s | 5 min | commit d6227ee |
 | `.ci/run`, clean clone, empty HOME, 2 cores, testbenches settling 7 periods | 36 min 20 s | 50 min | commit e72b205 |
 | `signoff run signoff/uwb_pg.toml` with its faults, 2 cores (inside that `.ci/run`), 7 settling periods | 32 min 5 s (spec 1568 s, faults 357 s) | 30 min, missed | commit e72b205 |
-| `signoff run signoff/primitives.toml`, 2 cores (inside that `.ci/run`) | 54.7 s | 8 min | commit ae48a7f |
 | `signoff sim signoff/uwb_pg.toml pulse --corner tt`, one core (`taskset -c 3`), extracted against schematic | 31.4 s against 8.5 s, 3.7 times | 4 times | commit 3dcb837 |
 | `make sizing`, 4 workers, cores shared with other jobs | 7 min 19 s | | commit 7c86604 |
 | `make settling`, 61 runs on the schematic | 2 min 49 s | | commit d17e77b |
@@ -106,10 +107,10 @@ The 2-core `.ci/run` of commit ae48a7f printed these stage times: install 30.1 s
 at the same time, so the figures may be a little slow. The budgets hold, so no cut was made to the
 benches. The first cut that the plan's section 9 names, fewer time points while idle, was tried on the
 tt `pulse` deck of the extracted layout that `signoff sim` wrote on the sources of ae48a7f, with its
-`tran` line changed, on one core that other runs shared. ngspice has no maximum
-step by interval. A maximum step of 20 or 50 ps over the whole run, with the step set by ngspice's
-error control, took 13.2 and 8.4 s against 44.7 s at 5 ps, but gave vpp 2.4 and 12.7 % low (487 and
-436 against 499 mV), so it was not taken. Tighter error control with a larger maximum step (trtol 1,
+`tran` line changed, on one core that other runs shared. ngspice has no maximum step by interval. A
+maximum step of 20 or 50 ps over the whole run, with the step set by ngspice's error control, took
+13.2 and 8.4 s against 44.7 s at 5 ps, but gave vpp 2.4 and 12.7 % low (487 and 436 against 499 mV),
+so it was not taken. Tighter error control with a larger maximum step (trtol 1,
 reltol 1e-4, 50 ps) took 23.9 s against 31 to 45 s and gave vpp 0.34 % low and the Fourier check
 0.051 dB instead of 0.022 dB, and was not taken either.
 

@@ -43,7 +43,8 @@ nor2, delay_chain, mos, ring and cmim_array cells and routes them in klayout.db.
 
 ![uwb_pg layout](uwb_pg_layout.png)
 
-The block is 182.0 x 60.7 um, 11046 um2, signoff's `uwb_pg.area_um2`. The MIM array takes about two thirds of it. The signal runs from left to right:
+The block is 182.0 x 60.7 um, 11046 um2, signoff's `uwb_pg.area_um2`. The MIM array takes about two
+thirds of it. The signal runs from left to right:
 
 | part | cells | placement |
 |---|---|---|
@@ -434,9 +435,10 @@ which nothing fails, so these two can't stand on `signoff/pending`.
 Before the corners count as closed, `make crossings` runs `pulse_short` and `hold` once at four crossings
 of the ranges that the seven corners leave out: ss at -40 C, ff at 125 C and 1.08 V, ss with bcs passives
 and ff with wcs passives. The runs use the extracted layout's netlist, as `signoff extract` writes it
-with wire resistance (`make wires`). Every row of the specification and every own row that these two testbenches print is judged at each crossing,
-except the stretch rows and the spread over mismatch samples. A missed row is printed as a result, and the
-command fails only when a run or a measurement does.
+with wire resistance (`make extract`). Every row of the specification and every own row that these two
+testbenches print is judged at each crossing, except the stretch rows and the spread over mismatch
+samples. A missed row is printed as a result, and the command fails only when a run or a measurement
+does.
 
 The plan names no temperature for the passives crossings, so each runs where it comes nearest a limit.
 Both were run at -40, 27 and 125 C first, on the schematic of the sources of f2c6634 (2026-12-22),
