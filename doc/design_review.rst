@@ -1,12 +1,15 @@
 Design review table
 ===================
 
-The plan of the library and of ``uwb_pg`` went through four review rounds: the first (findings 1 to
+The plan of the library and of ``uwb_pg`` went through five review rounds: the first (findings 1 to
 11), a second that read the plan and the specification without simulating (12 to 15), a review of
-the mended sections with small ngspice and numpy probes (16 to 19), and a review of the block's
-layout, benches and budget with probes and a second simulation of the sized schematic (20 to 27). Each row gives the failing case,
-its severity, the fix and the test or run that covers it now. Where the part is not built yet, the row
-names its line on ``signoff/pending``.
+the mended sections with small ngspice and numpy probes (16 to 19), a review of the block's layout,
+benches and budget with probes and a second simulation of the sized schematic (20 to 27), and a review
+of the delay trim, the two extracted netlists and the PLL's first part (28 to 36, with a later probe of
+the kit's standard cells, 37). Each row gives the failing case, its severity, the fix and the test or
+run that covers it now. Where the part is not built yet, the row names its line on ``signoff/pending``
+and the issue that builds it. The figures of the failing cases are the review's own (Design review of
+the architecture, the section of each round).
 
 Severity: *high* where a binding row would fail on a sound design or pass on a broken one, *medium*
 where a check, fault or budget would misjudge, *low* for bookkeeping.
@@ -33,25 +36,26 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
        85 ps apart peak near 6.3 GHz, above 5.1 GHz at every corner.
      - high
      - Aim at 135 to 150 ps a tap at tt; sizing aims at the network's fpeak.
-     - ``python -m sg13cells.sizing.delay`` sweeps the stage for the network's fpeak (``doc/sizing.md``):
-       125.6 ps a stage at tt on the schematic, fpeak 4.065 GHz;
+     - ``python -m sg13cells.sizing.delay`` sweeps the stage for the network's fpeak (``doc/sizing.md``,
+       Stage sweep at tt, from ``make sizing``): 146.7 ps a stage at tt on the schematic, fpeak 3.600 GHz,
+       aimed by the layout's ratio so that the extracted layout peaks at 4.014 GHz;
        ``tests/test_delay_sizing.py::test_stage_delay_against_ngspice_meas``
    * - 3
      - With C_d following the cap corner the tt fpeak window is 3.93 to 4.09 GHz; MIM-set delay spans
        1.39x to 0.72x, wider than 5.1 / 3.1.
      - high
      - Keep the MIM-set share of a tap small; a trim only as a stored factory code.
-     - ``doc/sizing.md``, fpeak by cause: the MIM corner alone moves fpeak by 0.996 and 1.008 times,
-       since no stage delay depends on a MIM load; on the extracted layout fpeak spans 3.260 to 4.736 GHz
-       over the 7 corners (``doc/uwb_pg.md``, Results on the extracted layout)
+     - ``doc/sizing.md``, fpeak by cause (from ``make sizing``): the MIM corner alone moves fpeak by 0.990
+       and 1.011 times, since no stage delay depends on a MIM load; on the extracted layout fpeak spans
+       3.282 to 4.764 GHz over the 7 corners (``doc/uwb_pg.md``, Results on the extracted layout)
    * - 4
      - A trim searched by the bench absorbs one stage's doubled L, so the delay fault goes uncaught.
      - medium
      - One code per process corner, chosen at 27 C and stored in ``designs/uwb_pg.toml``; benches
        read it and never search.
-     - ``doc/sizing.md``, Trim: no trim is needed on the extracted layout, so there is no code to search;
-       the fault ``delay_stage_double_l`` runs with the design's own sizes and fails ``spec:fpeak``
-       (2.570 GHz at ss_wcs_hot)
+     - the fault ``delay_stage_double_l`` runs with the design's own sizes and fails ``spec:fpeak``
+       (``doc/uwb_pg.md``, Planted faults). The block has no trim yet, so there is no code to search;
+       finding 36 makes one necessary (open: issue 23, pending ``brief:trim:uwb_pg``)
    * - 5
      - The widths the swing needs leak about 3 uA at ff_bcs_hot against the 2 uA row; the 1 MHz
        stretch row needs about 0.3 uA.
@@ -94,15 +98,16 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
      - medium
      - Budget by time points, with a large step while idle; time the first extracted tt ``pulse``
        run before fixing the benches.
-     - README's measured times: ``signoff run signoff/uwb_pg.toml`` on the schematic counts its
-       simulated periods (``doc/uwb_pg.md``, Testbenches); the extracted run is not timed yet
+     - ``doc/uwb_pg.md``, Testbenches, counts the simulated periods of ``signoff run
+       signoff/uwb_pg.toml``; README, Measured times, gives its 2-core wall time on the extracted layout.
+       The ``prr`` testbench is not built (pending ``brief:bench:prr``, open: issue 27)
    * - 11
      - uwb_pg holds no mirror, so the mirror fault can't fail its run.
      - medium
      - ``mirror_m1_spacing`` and ``ring_gap`` go in ``signoff/primitives.toml``.
      - Both are [[fault]] entries there. signoff's faults check catches ``ring_gap`` through
-       ``make ring-check`` and ``mirror_m1_spacing`` through drc (10 M1.b errors in
-       ``mirror_nmos_x1`` in a standalone run of the kit's deck on the patched build).
+       ``make ring-check`` and ``mirror_m1_spacing`` through drc (5 M1.b errors in
+       ``mirror_nmos_x1`` in the 2-core ``.ci/run`` of commit c35f99d).
    * - 12
      - Mismatch samples are measured before X settles; a 3 % push/pull imbalance walks X on, and the
        spread row judges pulses no user gets.
@@ -113,7 +118,7 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
        sample); the settling count of ``make settling`` (``doc/uwb_pg.md``, Settling of X);
        ``tests/test_settling.py``, ``tests/test_uwb_pg_benches.py::test_settling_count_is_the_measured_one``.
        On the extracted layout the count is 7 and the decks keep 5 for the 2-core budget, so that test is
-       an expected failure, a listed miss
+       an expected failure, a listed miss (pending ``brief:own:x_settling``, open: issue 27)
    * - 13
      - No figure sees a pulse on the falling edge (a 30 % one passes vpp, fpeak, bw10 and energy), and
        the written gate rule invited one.
@@ -130,11 +135,12 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
    * - 15
      - The plan's CI budget of 70 min exceeded the specification's 60.
      - low
-     - Whole CI within 50 min on 2 cores; uwb_pg with faults within 35 min.
-     - README: the wall time of a whole ``.ci/run`` on a clean clone
+     - Whole CI within 50 min on 2 cores; uwb_pg with faults within 35 min. Findings 23 and 28 re-split
+       these parts: whole CI within 55 min, uwb_pg with faults within 24 min.
+     - README, Measured times: the stage times of a whole 2-core ``.ci/run`` on a clean clone
    * - 16
-     - Shooting steps cost about 34 min of runs on 2 cores; a probe showed X settles by itself (map
-       slope 0.42).
+     - Shooting steps cost about 34 min of runs on 2 cores; the review's probe of the shaping stage
+       showed X settles by itself (map slope 0.42).
      - medium
      - Settle naturally from the operating point for a measured count; ``pulse`` records 2 periods,
        ``pulse_short`` 1.
@@ -142,7 +148,7 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
        operating point; ``tests/test_uwb_pg_benches.py::test_no_initial_condition_on_x``
    * - 17
      - A one-shot with a sharp fall gives a second, inverted pulse; fpeak and vpp still pass while bw10
-       drops to 301..695 MHz.
+       drops to 301..695 MHz in the review's numpy probe.
      - medium
      - One-shot c x (1 - lowpass(c)), tau about 0.5 ns; the test adds bw10 and the p-p outside the
        main pulse.
@@ -194,12 +200,10 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
      - medium
      - Parts re-split inside 50 min with the install counted; the extracted run at most 4 times the
        schematic's, cuts named in order.
-     - README's measured times: the extracted tt ``pulse`` run against the schematic's in one
-       sitting (3.7 times with the whole command, 4.2 to 4.4 times for ngspice alone), and the 2-core
-       ``.ci/run`` of commit d6227ee with its stage times: ``signoff run signoff/uwb_pg.toml`` with
-       its faults in 22 min 8 s, the whole run in 26 min 13 s. The ngspice ratio is past 4 times; a
-       larger maximum step cost up to 12.7 % of vpp and was not taken. With 7 settling periods
-       (commit e72b205) the uwb_pg stage took 32 min 5 s, so the testbenches keep 5
+     - README, Measured times: the extracted tt ``pulse`` run against the schematic's, and the stage
+       times of the latest 2-core ``.ci/run``. The ngspice ratio is past 4 times; a larger maximum step
+       cost vpp and was not taken (README, Measured times). With 7 settling periods the uwb_pg stage
+       went past its budget, so the testbenches keep 5 (``doc/uwb_pg.md``, Settling of X)
    * - 24
      - The energy row's text named a 16-pulse record that runs at tt only.
      - low
@@ -227,3 +231,73 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
        draws of ``tests/cases/chain_draws.toml``), ``::test_every_finger_count_keeps_the_nets_apart``,
        ``::test_a_short_from_in_to_t0_is_seen``; showcase cells ``chain4_inv_nf2`` and
        ``chain3_buf_nf3`` in drc, lvs and pex of ``signoff/primitives.toml``
+   * - 28
+     - The CI budget's parts add past the whole again: 68 min against 55, and the plan's unit costs
+       give 59.6 min before drc, lvs and pex.
+     - medium
+     - Parts re-split from the measured run of d6227ee to sum to 52 min (uwb_pg 24, allowance 18, no
+       faults or ``energy16`` there); a new configuration brings its measured time.
+     - open: issue 24 (the 2-core budget with both configurations). README, Measured times, gives the
+       stage times of the latest 2-core ``.ci/run``
+   * - 29
+     - 6 % trim steps with the allowance netlist's own ratio (0.801) can put ss_wcs_hot at 3.09 GHz.
+     - high
+     - Each netlist's tt target from its own measured ratios, sqrt(3.1 / r_lo x 5.1 / r_hi); steps of
+       at most 4 %.
+     - open: issue 23 (``make calibrate``); pending ``brief:trim:uwb_pg``
+   * - 30
+     - The trim restores fpeak, not vpp: 269 to 297 mV at best at ss_wcs_hot and 218 to 240 mV at
+       ss_bcs_hot on the allowance netlist.
+     - high
+     - Every binding row is the trim's acceptance; MP, MN and their drivers sized for vpp at ss_bcs_hot
+       on the allowance netlist.
+     - open: issue 24; pending ``uwb_pg_allowance:*``
+   * - 31
+     - 2 % pump mismatch with a 400 ps reset leaves 0.08 fC a cycle, 40 % of the ideal 0.2 fC at
+       20 ps, so a gain row against the nominal current contradicts the mismatch and reset rows.
+     - high
+     - Gain per sign against the measured I_up or I_dn after the zero-error charge Q0 is taken off; Q0
+       has its own row.
+     - locked rows ``pfd_gain`` and ``offset_charge`` in ``signoff/pll_core.limits.toml``; the ``pfd``
+       testbench is open: issue 28; pending ``pll_core:*``
+   * - 32
+     - The loop-filter row fails at four corners against design values (+9.6 % at ss_wcs_hot to -8.6 %
+       at ff_bcs_cold), or against layout values passes an R1 at half length; no rppd primitive.
+     - high
+     - Hand formula with the corner's sheet resistance, TC and MIM density; an own check of R1's drawn
+       squares within 1 %, with a half-length case; an rppd template and primitive.
+     - locked row ``filter``; open: issue 29; pending ``pll_core:*``, ``brief:next:loop_filter``
+   * - 33
+     - Without its delay the reset path is about 70 to 100 ps at ff_bcs_cold, which need not open a dead
+       zone at +-20 ps, so a fault that must fail the gain row can pass it.
+     - medium
+     - The reset-path fault must fail the reset-pulse row.
+     - open: issue 30 (fault ``reset_delay_removed``, ``spec:reset_pulse``); pending ``pll_core:*``
+   * - 34
+     - A continuous-time loop check overstates phase margin: N = 4 at 2x K_VCO gives 58 deg without
+       the sampling delay and 33 deg with half a REF period.
+     - high
+     - Phase-margin row of at least 45 deg with the sampling delay, both N, K_VCO 0.5x to 2x.
+     - locked row ``phase_margin``; open: issue 29 (the ``filter`` testbench); pending ``pll_core:*``
+   * - 35
+     - At 2x K_VCO the loop locks 100 MHz at 0.283 V, under the 0.3 to 0.9 V of the pump's range row.
+     - medium
+     - Mismatch over 0.25 to 0.95 V; a rail-to-rail input for the idle-branch buffer.
+     - locked row ``mismatch_range``; open: issue 28 (the ``pump`` testbench); pending ``pll_core:*``
+   * - 36
+     - signoff's extraction writes ``pre_layout=0``, and Magic gives back about 0.1 fF/um of gate against
+       an allowance of 0.26 to 0.62 fF/um. With the allowance kept, round 1 gives 2.536 GHz and 170 mV at
+       ss_wcs_hot.
+     - high
+     - Every binding row on both netlists, the second in its own configuration; a static delay trim with
+       one stored code per netlist, calibrated at tt and 27 C.
+     - the ``pre_layout`` runs of ``doc/uwb_pg.md``, Schematic against layout; open: issue 23 (``make
+       allowance``, ``signoff/uwb_pg_allowance.toml``, the trim); pending ``uwb_pg_allowance:*`` and
+       ``brief:trim:uwb_pg``
+   * - 37
+     - On the kit's own inv_1, inv_4 and nand2_1 the extraction at pre_layout=0 is 4.9 % slower than
+       the typical Liberty at the lightest load and the one at pre_layout=1 13.7 % slower, so neither
+       netlist can be taken as silicon.
+     - medium
+     - The block holds on both netlists, through the trim; the doc states both probes.
+     - open: issue 23; not run in this project
