@@ -2,8 +2,9 @@
 
 `uwb_pg` makes one 7th-derivative Gaussian pulse on each rising clock edge, at 1.2 V. Its limits are
 the locked specification (`signoff/uwb_pg.limits.toml`). `make gds` draws its layout and writes its
-schematic netlist, `netlists/uwb_pg.spice`, both from the sizes in `designs/uwb_pg.toml`, which
-`doc/sizing.md` explains. `signoff run signoff/uwb_pg.toml` checks the layout (drc, lvs), extracts it
+schematic netlist (`build/blocks/uwb_pg.spice`), both from the sizes in `designs/uwb_pg.toml`, which
+`doc/sizing.md` explains. `make netlist` writes the committed copy of that netlist,
+`netlists/uwb_pg.spice`, and signoff's `[[rebuilt]]` holds the two equal. `signoff run signoff/uwb_pg.toml` checks the layout (drc, lvs), extracts it
 with wire resistance and judges every row of the specification on the extracted netlist. Findings are
 those of the design review table (`doc/design_review.rst`).
 
@@ -96,8 +97,9 @@ wider than 0.3 um, 15 mA/um on TopMetal1, 0.4 mA for each Via1 to Via4, 1.4 mA f
 
 Inside each device the current still runs through the primitive's own Metal1: the source columns, the
 source bar and the Metal1 joining it to the ring (as wide as the device, 2.3 um for MP1 and 6.3 um for
-MP2). These meet the DC figures only for the average current, about 0.25 mA at 100 MHz, not for the
-15 mA peak.
+MP2). These meet the DC figures only for the average current, not for the 15 mA peak. The average
+current is the energy a pulse over the supply times the rate, 2.45 pJ / 1.2 V x 100 MHz = 0.20 mA at
+the corner of the largest energy (Results on the extracted layout).
 
 ### Wire resistance of X, OUT and LD
 
@@ -127,10 +129,11 @@ netlist and under a layout fault (finding 18). signoff's pex extracts the block 
 
 Two extractions of the same layout by `signoff extract` are not identical files. The names of the
 pieces of a net (`LD__label2xt27` against `LD__label2xt26`) and the order of the lines change from run to
-run. Four `make crossings` runs of 2026-12-23, each after its own extraction, gave figures that differ
-by up to 0.2 mV in vpp, 0.4 % in X's drift and 2.3 % in the fall ratio (0.002344 and 0.002399 at
-ff_passives_wcs), which is far inside every row but shows that the last digits of these figures are
-not repeatable.
+run. Four `make crossings` runs of 2026-12-23 on the round-1 design, each after its own extraction
+(the last on the sources of 5c4574b, whose table stands under Crossings), gave figures that differ by
+up to 0.2 mV in vpp, 0.4 % in X's drift and 2.3 % in the fall ratio (0.002344 and 0.002399 at
+ff_passives_wcs). This is far inside every row, but the last digits of these figures are not
+repeatable.
 
 ## Planted faults
 
@@ -187,8 +190,8 @@ Every run starts from the operating point, settles for 5 clock periods and then 
 A whole `signoff run signoff/uwb_pg.toml` simulates 7 x 7 + 54 x 6 + 21 = 394 clock periods and 7
 two-point `.dc` sweeps in its spec check, and 7 x 7 = 49 more for the fault `delay_stage_double_l`.
 The plan's budget (section 9) counted about 500 periods for these runs with 4 settling periods. With
-7 settling periods the runs would hold 518 periods in the spec check, and the 2-core run took 32 min
-5 s, so the decks keep 5 (Settling of X).
+7 settling periods the runs would hold 518 periods in the spec check, and the 2-core run went past its
+budget (README, Measured times), so the decks keep 5 (Settling of X).
 
 ## Measurements
 
@@ -255,20 +258,21 @@ samples and the supply row on the extracted layout, each for 16 settling periods
 the least one after which every run's X moves less than 1 mV in each recorded period, a fifth of the
 5 mV row.
 
-On the extracted layout X settles more slowly than on the schematic. At ss_wcs_hot with the supply at
-1.08 V each period keeps about 0.43 of the last one's change (0.42 at 1.2 V), where the schematic kept
-0.32, and X rests at 0.50 V at ss_wcs_hot and 0.54 V at tt, against 0.63 and 0.61 V on the schematic.
-The 1 mV bound takes 7 settling periods, where the schematic needed 5. The decks keep 5, and the bound
-is missed. With 7 (commit e72b205) the 2-core `.ci/run` took 32 min 5 s for `signoff run
-signoff/uwb_pg.toml`, past its 30 min (README, Measured times). After 5 periods the slowest run
+On the extracted layout X settles more slowly than on the schematic. In the table below, each period
+at ss_wcs_hot keeps about 0.43 of the last one's change with the supply at 1.08 V and 0.42 at 1.2 V,
+and X rests at 0.50 V. The last schematic run of `make settling` (sources of d17e77b, 2026-12-22, a
+design before the layout) kept 0.30 a period at ss_wcs_hot, with X at rest at 0.63 V. The 1 mV bound
+takes 7 settling periods on the extracted layout, where that schematic needed 5. The decks keep 5, and the bound
+is missed (`brief:own:x_settling` on `signoff/pending`). With 7, `signoff run signoff/uwb_pg.toml` took
+longer than its 2-core budget (README, Measured times). After 5 periods the slowest run
 (ss_wcs_hot at 1.08 V, a run of the supply row, which no drift row judges) still moves 3.72 mV in its
-recorded period, and the corner that the `x_drift` row judges there (ss_wcs_hot at 1.2 V) moves 1.31 mV
-in the second recorded period of `pulse`, both inside the 5 mV row. The printed figures of every
+recorded period (period 6 below), and the corner that the `x_drift` row judges there (ss_wcs_hot at
+1.2 V) moves 1.31 mV in the second recorded period of `pulse` (period 7), both inside the 5 mV row. The printed figures of every
 `pulse_short` run at 5 settling periods (the CI run of ae48a7f) lie within 0.2 % of the same run at
 16: the largest differences are vpp 0.16 %, inband 0.18 %, fall ratio 0.14 %, energy 0.12 % and fpeak
 0.019 %, all at ss_wcs_hot with the supply at 1.08 V. `tests/test_uwb_pg_benches.py` still ties each
-deck to the measured count and is marked as an expected failure with this reason. The slowest
-mismatch sample (13) rests at 0.424 V, keeps about 0.32 a period, and moves 0.95 mV after 5 periods.
+deck to the measured count and is marked as an expected failure with this reason. The mismatch
+samples settle faster than the slow corners, and none is among the 8 slowest runs below.
 
 <!-- generated by `python -m sg13cells.sizing.settling`; do not edit between these lines -->
 X's change a period in the slowest 8 of 61 runs (the steps of make settling on the sources of ae48a7f, 2026-12-23, signoff 1.6c, on the extracted layout: 7 corners, 40 samples at tt and the supply row's 14 runs, 16 settling periods each), with the least settling count that keeps every run's drift within 1 mV: 7.
@@ -382,53 +386,28 @@ figures below are those of the kit's default, `pre_layout=1`.
 
 ## Results on the schematic
 
-These are the figures of the sized schematic before the layout, with four-finger tap buffers. They are
-from `signoff run signoff/uwb_pg.toml` on the sources of 17afbd2 (2026-12-22,
-signoff 1.6c, on 2 cores), read from each run's printed figures. The verdict is SIGNOFF OPEN: every
-`ROW/schematic` item passes, and each row itself waits on `signoff/pending` for the layout. The
-schematic of the current design (round 1, one-finger tap buffers) has its corner table in
-`doc/sizing.md`.
+The schematic of the current design has its corner table in `doc/sizing.md` (Chosen stage at each
+corner), written by `make sizing`. Its devices keep the kit's default `pre_layout=1`, so it runs slower
+than the extracted layout (Schematic against layout). The corner tables of earlier schematic runs, of
+designs before the layout, are left to git.
 
-| corner | vpp (mV) | fpeak (GHz) | bw10 (MHz) | energy (pJ) | inband (%) | FCC margin (dB) | fall ratio | X drift (mV) | held high / low (uA) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 504 | 4.010 | 2900 | 2.46 | 81.4 | -8.4 | 0.0022 | 0.013 | 0.007 / 0.008 |
-| ss_wcs_hot | 295 | 3.300 | 2425 | 2.43 | 58.6 | -9.0 | 0.0024 | 0.157 | 0.049 / 0.047 |
-| ss_bcs_hot | 277 | 3.367 | 2446 | 2.42 | 61.1 | -7.9 | 0.0025 | 0.048 | 0.049 / 0.047 |
-| ff_bcs_cold | 741 | 4.755 | 3428 | 2.45 | 61.9 | -4.2 | 0.0023 | 0.000 | 0.006 / 0.008 |
-| ff_bcs_hot | 603 | 4.523 | 3270 | 2.54 | 71.9 | -5.0 | 0.0022 | 0.001 | 1.330 / 1.369 |
-| sf | 522 | 3.996 | 2914 | 2.52 | 82.5 | -8.8 | 0.0020 | 0.008 | 0.010 / 0.010 |
-| fs | 478 | 4.005 | 2874 | 2.40 | 80.2 | -8.1 | 0.0024 | 0.069 | 0.007 / 0.010 |
+## Stretch rows
 
-fpeak keeps 6.5 % to the lower band edge at ss_wcs_hot and 6.8 % to the upper one at ff_bcs_cold.
-Over the 40 samples at tt fpeak's sigma/mean is 0.0173 (3.827 to 4.137 GHz), vpp stays within 477 to
-519 mV, the largest fall ratio is 0.0024 and the largest X drift 0.29 mV (sample 24). `energy16`
-gives 2.4615 pJ a pulse from the integral, 2.4616 pJ from ngspice's `.meas avg` (0.005 % apart) and
-2.4615 pJ over its last 2 periods (0.0002 % from the 16). The FFT and the direct Fourier integral
-differ by at most 0.031 dB (ff_bcs_cold).
+Three stretch rows miss on the extracted layout, and each stands on `signoff/pending` with its figures
+(`brief:stretch:fcc_outdoor`, `brief:stretch:inband_energy`, `brief:stretch:fpeak_supply`), because
+signoff only notes a stretch row. The `prr` testbench of the other two (`energy_at_1mhz`,
+`energy_at_200mhz`) is not built yet (`brief:bench:prr`).
 
-Three stretch rows miss. The `prr` testbench of the other two (`energy_at_1mhz`, `energy_at_200mhz`)
-is not built yet. signoff only notes a stretch row it can't measure, and it refuses a pending row under
-which nothing fails, so these two can't stand on `signoff/pending`.
-
-- `fcc_outdoor`: the margin is -4.2 to -9.0 dB at every corner. The least margin lies just below
-  3.1 GHz, where the mask steps down to -61.3 dBm/MHz. At tt the density peaks at -49.2 dBm/MHz at
-  4.01 GHz, 7.9 dB under the in-band limit, but is still -52.9 dBm/MHz at 3.1 GHz, only 3.7 dB under
-  its peak. The spectrum of a 7th-derivative Gaussian that peaks at 4 GHz is too wide for the step.
-  Meeting the mask at tt would take a spectrum that falls by about 12 dB between 4.0 and 3.1 GHz.
-- `inband_energy`: 58.6 to 71.9 % at the four extreme corners against 70 %, as the peak moves towards
-  a band edge; 80 to 83 % near tt.
-- `fpeak_supply`: at 1.08 V the slow corners fall to 2.72 and 2.75 GHz, and at 1.32 V ff_bcs_cold
-  reaches 5.41 GHz.
-
-| corner | fpeak at 1.08 V (GHz) | fpeak at 1.32 V (GHz) |
-|---|---|---|
-| tt | 3.330 | 4.579 |
-| ss_wcs_hot | 2.718 | 3.793 |
-| ss_bcs_hot | 2.751 | 3.884 |
-| ff_bcs_cold | 4.022 | 5.405 |
-| ff_bcs_hot | 3.977 | 4.992 |
-| sf | 3.313 | 4.563 |
-| fs | 3.320 | 4.580 |
+- `fcc_outdoor` misses at every corner. The least margin lies just below 3.1 GHz, where the mask steps
+  down to -61.3 dBm/MHz. On the schematic of commit 17afbd2 (a design before the layout, `signoff run
+  signoff/uwb_pg.toml`, 2026-12-22) the density at tt peaked at -49.2 dBm/MHz at 4.01 GHz, 7.9 dB under
+  the in-band limit, but was still -52.9 dBm/MHz at 3.1 GHz, only 3.7 dB under its peak. The spectrum
+  of a 7th-derivative Gaussian that peaks at 4 GHz is too wide for the step. Meeting the mask at tt
+  would take a spectrum that falls by about 12 dB between 4.0 and 3.1 GHz.
+- `inband_energy` misses where the peak moves towards a band edge, at the slow corners and at
+  ff_bcs_cold.
+- `fpeak_supply` misses at 1.08 V at the slow corners and at 1.32 V at ff_bcs_cold, because the supply
+  moves the stage delay more than temperature does (`doc/sizing.md`, fpeak by cause).
 
 ## Crossings
 
@@ -495,8 +474,8 @@ pulse_short and hold at 4 crossings (make crossings on the sources of 5c4574b, 2
 ## Mismatch over 400 samples
 
 The row `fpeak_spread` is judged by `signoff run` on 40 mismatch samples. `make mc400` takes a wider look
-outside CI. It runs `pulse_short` on the extracted layout with `signoff sim --samples 400` (29 min 13 s
-on 8 cores for the run below, with short ngspice runs of other work beside it), so every sample k uses
+outside CI. It runs `pulse_short` on the extracted layout with `signoff sim --samples 400` (its time is
+in the README, Measured times), so every sample k uses
 seed k and the mismatch sections of the kit's models, and the first 40 are the samples that
 `signoff run` judges. The bench's supply row runs along with them. Then `python -m sg13cells.measure.mc`
 reads each sample's printed figures from its run folder, checks them against signoff's per-sample rows
