@@ -1,11 +1,13 @@
 """Inverter"""
 
+from ..tech.templates import check_sizes
 from . import cmos
 
 
 def make(wn: float = 0.3, wp: float = 0.6, l: float = 0.13, nf: int = 1, name: str | None = None):
     """wn, wp: finger widths (um); l: gate length (um); nf: fingers of each device."""
-    # check the finger count
+    # check the sizes and the finger count
+    check_sizes(wn=wn, wp=wp, l=l)
     if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
         raise ValueError(f"nf = {nf!r}: the number of fingers must be a whole number of at least 1")
 

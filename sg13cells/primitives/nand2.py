@@ -1,10 +1,14 @@
 """Two-input NAND"""
 
+from ..tech.templates import check_sizes
 from . import cmos
 
 
 def make(wn: float = 0.6, wp: float = 0.6, l: float = 0.13, name: str | None = None):
     """wn, wp: finger widths (um) of each nmos and each pmos; l: gate length (um)."""
+    # check the sizes
+    check_sizes(wn=wn, wp=wp, l=l)
+
     # put nmos in series, A next to the output and B next to VSS
     n_nets = ["VSS", "nmid", "Y"]
 

@@ -1,10 +1,14 @@
 """Two-input NOR"""
 
+from ..tech.templates import check_sizes
 from . import cmos
 
 
 def make(wn: float = 0.3, wp: float = 1.2, l: float = 0.13, name: str | None = None):
     """wn, wp: finger widths (um) of each nmos and each pmos; l: gate length (um)."""
+    # check the sizes
+    check_sizes(wn=wn, wp=wp, l=l)
+
     # put nmos in parallel
     n_nets = ["VSS", "Y", "VSS"]
 

@@ -30,6 +30,13 @@ COLUMN_M1_GAP_SIDE = nm(r.Cnt_c) - nm(r.M1_c1)
 TIE_HEIGHT = CONTACT_ACTIV
 
 
+def check_sizes(**sizes_um) -> None:
+    """Fail on a size that is not a number of um, such as a string or a boolean, naming it."""
+    for name, value in sizes_um.items():
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise ValueError(f"{name} = {value!r}: a size is a number of um")
+
+
 def _grid_check(name: str, value_um: float) -> int:
     try:
         return nm(value_um)
@@ -117,6 +124,7 @@ def mos_geometry(kind: str, nf: int, w: float, l: float, pitch: int | None = Non
         raise ValueError(f"kind must be 'nmos' or 'pmos', not {kind!r}")
     if not isinstance(nf, (int, np.integer)) or isinstance(nf, bool) or nf < 1:
         raise ValueError(f"nf = {nf!r}: the number of fingers must be a whole number of at least 1")
+    check_sizes(**{width_name: w, "l": l})
     if not r.MOS_W_MIN <= w <= r.MOS_W_MAX:
         raise ValueError(f"{width_name} = {w} um is outside the models' finger width range "
                          f"{r.MOS_W_MIN}..{r.MOS_W_MAX} um")
