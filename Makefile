@@ -90,6 +90,16 @@ extract: gds
 wires: extract
 	$(PY) -m sg13cells.measure.wires build/extracted/uwb_pg.spice
 
+# The pulse testbench at tt on the extracted layout with other maximum steps, error control and the KLU
+# solver, and the schematic deck as written, each ngspice run timed on core STEP_CORE alone, into the
+# README's Measured times. 2 signoff sim runs and 6 ngspice runs, one after another.
+# STEP_NOTE says what else ran on the machine.
+STEP_CORE ?= 3
+STEP_NOTE ?=
+.PHONY: step-trials
+step-trials: gds
+	$(PY) -m sg13cells.sizing.steps --core $(STEP_CORE) --note "$(STEP_NOTE)" --doc README.md
+
 pytest: $(PY)
 	$(STAGE) pytest $(PY) -m pytest -q
 
