@@ -9,7 +9,7 @@ STAGE := scripts/stage
 
 RING_CELLS := uwb_pg nmos_ptap_ring pmos_ntap_ring inv_2l_ptap_ring pair_id_w1_nf4 pair_id_w2_nf8 pair_cc_w1_nf4 pair_cc_w2_nf8 pair_id_pmos_w1_nf4 pair_cc_pmos_w1_nf4 mirror_nmos_x1 mirror_pmos_x1x2
 
-.PHONY: all venv gds png ring-check signoff test pytest clean netlist sizing settling crossings mc400 extract wires
+.PHONY: all venv gds png ring-check signoff test pytest clean netlist sizing settling crossings mc400 extract wires stage-faults pre-layout
 
 all: gds signoff
 
@@ -99,6 +99,21 @@ STEP_NOTE ?=
 .PHONY: step-trials
 step-trials: gds
 	$(PY) -m sg13cells.sizing.steps --core $(STEP_CORE) --note "$(STEP_NOTE)" --doc README.md
+
+# Each unit of the delay line at twice its length in turn, by the planted fault's patch with its index moved,
+# in copies of the sources under build/stage_faults: drc and lvs of each copy's layout, then pulse at the
+# 7 corners on its extracted layout, judged against the locked rows, into doc/uwb_pg.md. 7 copies of 7 ngspice
+# runs, each signoff command on WORKERS cores; not part of CI.
+STAGE_FAULTS_RUN = make stage-faults on the sources of $(shell git describe --always --dirty), $(shell date -u +%F), $(shell signoff --version)
+stage-faults: $(PY)
+	$(PY) -m sg13cells.sizing.stage_faults --workers $(WORKERS) --doc doc/uwb_pg.md --run "$(STAGE_FAULTS_RUN)"
+
+# The pulse decks that signoff sim writes for the schematic at tt and the extracted layout at tt and
+# ss_wcs_hot, rerun with every device's pre_layout at 0 and at 1, into doc/uwb_pg.md (build/pre_layout).
+# 2 signoff sim commands of 3 ngspice runs, then 6 ngspice runs, WORKERS at a time.
+PRE_LAYOUT_RUN = make pre-layout on the sources of $(shell git describe --always --dirty), $(shell date -u +%F), $(shell signoff --version)
+pre-layout: gds
+	$(PY) -m sg13cells.sizing.pre_layout --workers $(WORKERS) --doc doc/uwb_pg.md --run "$(PRE_LAYOUT_RUN)"
 
 pytest: $(PY)
 	$(STAGE) pytest $(PY) -m pytest -q
