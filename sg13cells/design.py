@@ -1,7 +1,9 @@
 """Device sizes of a block"""
 
+import math
 import re
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,23 +17,91 @@ class DesignError(ValueError):
     """The design file lacks a table or a value that a generator or a sizing step needs."""
 
 
+@dataclass(frozen=True)
+class Kind:
+    """What a value of the design file must be: a positive number, or a whole number of at least least."""
+
+    text: str
+    whole: bool = False
+    least: int = 1
+
+    def holds(self, value) -> bool:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            return False
+        if self.whole:
+            return isinstance(value, int) and value >= self.least
+        return math.isfinite(value) and value > 0
+
+
+SIZE = Kind("a positive number of um")
+VOLTS = Kind("a positive number of V")
+COUNT = Kind("a whole number of at least 1", whole=True)
+STAGES = Kind("a whole number of at least 4, since the four lobes take taps t0 to t4", whole=True, least=4)
+GATE = {"wn": SIZE, "wp": SIZE, "l": SIZE}
+INVERTER = {**GATE, "nf": COUNT}
+DEVICE = {"w": SIZE, "l": SIZE, "nf": COUNT}
+
+# the values of uwb_pg's tables that its generators and sizing steps read, and what each must be
+TABLES = {
+    "supply": {"vdd": VOLTS},
+    "buffer": INVERTER,
+    "tap_buffer": INVERTER,
+    "nand2": GATE,
+    "nor2": GATE,
+    "mp1": DEVICE,
+    "mp2": DEVICE,
+    "mn1": DEVICE,
+    "mn2": DEVICE,
+    "delay": {"stages": STAGES, **INVERTER},
+    "caps": {"unit_um": SIZE, "c_o_units": COUNT, "c_d_units": COUNT},
+}
+
+
+def shown(path: Path) -> str:
+    """The path as messages give it, from the project's root when it lies inside."""
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
 def sizes(data: dict, table: str, keys, path: Path = DESIGN) -> dict:
-    """The named values of one table; a missing table or key fails."""
+    """The named values of one table; a missing table or key fails, and so does a value not of its kind in
+    TABLES."""
+    where = shown(path)
     if table not in data or not isinstance(data[table], dict):
-        raise DesignError(f"{path}: no table [{table}]")
+        raise DesignError(f"{where}: no table [{table}]")
     missing = [key for key in keys if key not in data[table]]
     if missing:
-        raise DesignError(f"{path}: table [{table}] has no key {', '.join(repr(key) for key in missing)}")
+        raise DesignError(f"{where}: table [{table}] has no key {', '.join(repr(key) for key in missing)}")
+
+    # check each value against its kind
+    for key in keys:
+        kind = TABLES.get(table, {}).get(key)
+        if kind and not kind.holds(data[table][key]):
+            raise DesignError(f"{where}: [{table}] {key} = {data[table][key]!r}: not {kind.text}")
     return {key: data[table][key] for key in keys}
 
 
+def check(data: dict, path: Path = DESIGN) -> dict:
+    """The design itself, once every value that TABLES names is there and of its kind."""
+    for table, kinds in TABLES.items():
+        sizes(data, table, kinds, path)
+    return data
+
+
 def load(path: Path = DESIGN) -> dict:
-    """The design file as a dict; a missing or unreadable file fails."""
+    """The design file as a dict, checked against TABLES; a missing, unreadable or incomplete file fails."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no design file")
     with path.open("rb") as handle:
-        return tomllib.load(handle)
+        try:
+            data = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise DesignError(f"{shown(path)}: not TOML ({error})") from error
+    return check(data, path)
 
 
 def _value(value) -> str:
