@@ -90,6 +90,12 @@ extract: gds
 wires: extract
 	$(PY) -m sg13cells.measure.wires build/extracted/uwb_pg.spice
 
+# The kit's pre_layout allowance on one device, one delay stage into the one- and four-finger tap buffers, the
+# schematic at tt with each buffer and with the layout's gate junctions, and the extracted gate capacitance,
+# into doc/uwb_pg.md (Schematic against layout). 5 ngspice runs, WORKERS of the 3 block runs at a time.
+allowance-probes: gds
+	$(PY) -m sg13cells.sizing.allowance --workers $(WORKERS) --doc doc/uwb_pg.md
+
 # The pulse testbench at tt on the extracted layout with other maximum steps, error control and the KLU
 # solver, and the schematic deck as written, each ngspice run timed on core STEP_CORE alone, into the
 # README's Measured times. 2 signoff sim runs and 6 ngspice runs, one after another.
