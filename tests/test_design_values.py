@@ -6,6 +6,7 @@ import re
 import pytest
 
 from sg13cells import design as design_file
+from sg13cells.blocks import uwb_pg
 
 
 def written(tmp_path, data: dict):
@@ -84,3 +85,18 @@ def test_a_file_that_is_not_toml_fails(tmp_path):
     with pytest.raises(design_file.DesignError, match=rf"^{re.escape(str(path))}: not TOML") as raised:
         design_file.load(path)
     print(raised.value)
+
+
+@pytest.mark.parametrize("table, values, named", [
+    ("buffer", {"wn": 20.0}, r"\[buffer\] wn = 20.0: wn = 20.0 um is outside"),
+    ("mp2", {"l": 0.1325}, r"\[mp2\] l = 0.1325: l = 0.1325 um is not on the"),
+    ("caps", {"c_o_units": 9, "c_d_units": 7}, r"\[caps\] c_o_units = 9, c_d_units = 7: units = \(9, 7\)"),
+    ("caps", {"unit_um": 1.0}, r"\[caps\] unit_um = 1.0: w = 1.0 um"),
+])
+def test_a_size_the_generator_refuses_names_file_table_and_key(table, values, named):
+    data = copy.deepcopy(design_file.load())
+    data[table].update(values)
+    with pytest.raises(design_file.DesignError) as raised:
+        uwb_pg.netlist(data)
+    print(raised.value)
+    assert re.match(rf"designs/uwb_pg\.toml: {named}", str(raised.value))

@@ -17,7 +17,7 @@ from ..primitives.cell import Cell
 from ..tech import rules as r
 from ..tech.rules import nm
 from ..tech.templates import BASE_PITCH
-from . import uwb_pg
+from . import uwb_pg_parts
 from . import wiring as w
 
 PITCH = BASE_PITCH
@@ -173,11 +173,11 @@ def _wire_lengths(cell: kdb.Cell) -> dict:
     return out
 
 
-def build(design: dict | None = None) -> Block:
-    """The whole block from the design file's sizes."""
-    design = design if design is not None else design_file.load()
-    parts = uwb_pg.parts(design)
-    stages = design_file.sizes(design, "delay", ("stages",))["stages"]
+def build(design: dict | None = None, path: Path = design_file.DESIGN) -> Block:
+    """The whole block from the design file's sizes; path names the design file in messages."""
+    design = design if design is not None else design_file.load(path)
+    parts = uwb_pg_parts.parts(design, path)
+    stages = design_file.sizes(design, "delay", ("stages",), path)["stages"]
     d = Drawing()
     top = d.top
 
@@ -185,9 +185,9 @@ def build(design: dict | None = None) -> Block:
     buffer, tap_buffer, chain = parts["buffer"], parts["tap_buffer"], parts["delay"]
     if tap_buffer.params["width_nm"] != chain.params["unit_width_nm"]:
         raise design_file.DesignError(
-            f"designs/uwb_pg.toml [tap_buffer]: the buffer is {tap_buffer.params['width_nm']} nm wide, but each sits "
-            f"over one delay stage of {chain.params['unit_width_nm']} nm, so that every tap wire is the same; "
-            f"use nf = 1 or a stage of the same width")
+            f"{design_file.shown(path)}: [tap_buffer] the buffer is {tap_buffer.params['width_nm']} nm wide, but "
+            f"each sits over one delay stage of {chain.params['unit_width_nm']} nm, so that every tap wire is the "
+            f"same; use nf = 1 or a stage of the same width")
     b0 = d.place("buffer0", buffer, 0, 0)
     b1 = d.place("buffer1", buffer, buffer.params["width_nm"], 0)
     x_chain = 2 * buffer.params["width_nm"] + 3 * PITCH
@@ -215,7 +215,7 @@ def build(design: dict | None = None) -> Block:
 
     # --- device rows. MN1 and MN2 in a substrate ring below, MP1 and MP2 in an n-well ring above, mirrored so
     # that both rows' gate bars and drains face the channel between them.
-    size = {part: design_file.sizes(design, part, ("w", "l", "nf")) for part in ("mp1", "mp2", "mn1", "mn2")}
+    size = {part: design_file.sizes(design, part, ("w", "l", "nf"), path) for part in ("mp1", "mp2", "mn1", "mn2")}
     mp_cell, mp_devices, mp_ring_box = ringed_pair("pmos", size["mp1"], size["mp2"], MP_SPACE, "VDD", "uwb_pg_mp")
     mn_cell, mn_devices, mn_ring_box = ringed_pair("nmos", size["mn1"], size["mn2"], MN_SPACE, "VSS", "uwb_pg_mn")
 
@@ -233,8 +233,9 @@ def build(design: dict | None = None) -> Block:
                    key=lambda item: item[1])
     for (a, xa), (b, xb) in zip(order, order[1:]):
         if xb - xa < GATE_STEP:
-            raise design_file.DesignError(f"designs/uwb_pg.toml: the gate bars of {a} and {b} are only {xb - xa} nm "
-                                          f"apart along x; the equal gate wires need {GATE_STEP} nm between drivers")
+            raise design_file.DesignError(f"{design_file.shown(path)}: the gate bars of {a} and {b} are only "
+                                          f"{xb - xa} nm apart along x; the equal gate wires need {GATE_STEP} nm "
+                                          f"between drivers")
 
     # logic ring around everything drawn so far plus the gates' extent, then the device rings a gap beyond it
     gate_span = order[-1][1] - order[0][1] + gate_width + (_right_via_x(_pins(parts["nand2"])["Y"]) + REACH
@@ -259,7 +260,7 @@ def build(design: dict | None = None) -> Block:
 
     # the shaping gates at entry - run
     gates = {}
-    for part, kind, gate, _ in uwb_pg.LOBES:
+    for part, kind, gate, _ in uwb_pg_parts.LOBES:
         placed, device = device_box[part]
         entry_x = placed.trans * kdb.Point(entry_dx(device), 0)
         gates[part] = d.place(f"g{part}", gate_cells[gate], entry_x.x - run - out_dx, 0)
@@ -391,7 +392,7 @@ def _draw_tap_buses(d: Drawing, taps: list, gates: dict, loads: dict) -> None:
     feeds: NAND2 (b_i, b_j) and NOR2 (b_i, b_j) with the earlier tap on input A."""
     top = d.top
     feeds = {k: [] for k in range(5)}
-    for part, _, _, k in uwb_pg.LOBES:
+    for part, _, _, k in uwb_pg_parts.LOBES:
         feeds[k].append(gates[part].pins["A"])
         feeds[k + 1].append(gates[part].pins["B"])
     feeds[0].append(loads["load0"].pins["A"])
@@ -421,7 +422,7 @@ def _draw_gate_wires(d: Drawing, gates: dict, device_box: dict, entry_dx, y_nand
     wires = {}
     tracks = {"mp1": y_nand + GATE_RISE // 4, "mp2": y_nand + 3 * GATE_RISE // 4,
               "mn1": y_nor - GATE_RISE // 4, "mn2": y_nor - 3 * GATE_RISE // 4}
-    for part, _, _, _ in uwb_pg.LOBES:
+    for part, _, _, _ in uwb_pg_parts.LOBES:
         placed, device = device_box[part]
         gate = gates[part]
         cell = d.subcell(f"uwb_pg_gate_wire_{part}")
@@ -559,8 +560,9 @@ def _draw_x_strap(d: Drawing, via_box: kdb.Box, x_strap: int, bus: kdb.Box) -> N
     w.box(top, "TopMetal2", x_strap, bus.bottom, bus.left + WIRE, bus.top + X_STRAP - (bus.top - bus.bottom))
 
 
-def write_gds(design: dict | None, path: Path) -> Path:
-    block = build(design)
+def write_gds(design: dict | None, path: Path, source: Path = design_file.DESIGN) -> Path:
+    """The block's layout written to path as GDS; source names the design file in messages."""
+    block = build(design, source)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     options = kdb.SaveLayoutOptions()
