@@ -2,11 +2,16 @@
 
 import copy
 import re
+import subprocess
+import sys
 
 import pytest
 
 from sg13cells import design as design_file
 from sg13cells.blocks import uwb_pg
+from sg13cells.sizing import delay, differentiator
+
+ROOT = design_file.ROOT
 
 
 def written(tmp_path, data: dict):
@@ -100,3 +105,71 @@ def test_a_size_the_generator_refuses_names_file_table_and_key(table, values, na
         uwb_pg.netlist(data)
     print(raised.value)
     assert re.match(rf"designs/uwb_pg\.toml: {named}", str(raised.value))
+
+
+def run_block(*options: str) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "sg13cells.blocks.uwb_pg", *options], cwd=ROOT, capture_output=True,
+                          text=True, timeout=120)
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda tmp_path: written(tmp_path, changed("caps", "c_o_units", -10)), r"\[caps\] c_o_units = -10: not a whole"),
+    (lambda tmp_path: written(tmp_path, changed("supply", "vdd", None)), r"table \[supply\] has no key 'vdd'"),
+    (lambda tmp_path: written(tmp_path, changed("buffer", "wn", 20.0)), r"\[buffer\] wn = 20.0: wn = 20.0 um"),
+    (lambda tmp_path: tmp_path / "absent.toml", r"absent.toml: no design file"),
+], ids=["negative_count", "missing_vdd", "refused_width", "missing_file"])
+@pytest.mark.parametrize("outputs", [("--netlist",), ("--gds", "--netlist")], ids=lambda o: "+".join(o))
+def test_the_block_command_fails_on_one_line(make, message, outputs, tmp_path):
+    design = make(tmp_path)
+    options = [item for option in outputs for item in (option, str(tmp_path / f"out{option.replace('-', '_')}"))]
+    run = run_block("--design", str(design), *options)
+    print(f"uwb_pg {' '.join(outputs)}: status {run.returncode}, stderr {run.stderr.strip()}")
+
+    assert run.returncode == 1
+    assert len(run.stderr.splitlines()) == 1 and "Traceback" not in run.stderr
+    assert re.match(rf"uwb_pg: .*{message}", run.stderr)
+    assert not list(tmp_path.glob("out*"))
+
+
+def test_the_block_command_writes_both_files(tmp_path):
+    gds, netlist = tmp_path / "uwb_pg.gds", tmp_path / "uwb_pg.spice"
+    run = run_block("--gds", str(gds), "--netlist", str(netlist))
+    print(run.stdout.strip())
+
+    assert run.returncode == 0, run.stderr
+    assert gds.stat().st_size > 0
+    assert netlist.read_text() == uwb_pg.NETLIST.read_text()
+
+
+def test_the_delay_sizing_fails_on_one_line(tmp_path, monkeypatch, capsys):
+    bad = written(tmp_path, changed("buffer", "wn", "1.0"))
+    load = design_file.load
+    monkeypatch.setattr(design_file, "load", lambda path=bad: load(bad))
+    status = delay.main([])
+    printed = capsys.readouterr()
+    print(f"delay: status {status}, stderr {printed.err.strip()}")
+
+    assert status == 1
+    assert printed.err.splitlines() == [f"delay: {bad}: [buffer] wn = '1.0': not a positive number of um"]
+
+
+def test_the_delay_sizing_fails_on_a_refused_size(tmp_path, monkeypatch, capsys):
+    data = changed("mn1", "l", 20.0)
+    monkeypatch.setattr(design_file, "load", lambda path=None: data)
+    status = delay.main([])
+    printed = capsys.readouterr()
+    print(f"delay: status {status}, stderr {printed.err.strip()}")
+
+    assert status == 1
+    assert re.fullmatch(r"delay: designs/uwb_pg\.toml: \[mn1\] l = 20.0: l = 20.0 um is outside [^\n]*\n", printed.err)
+
+
+def test_the_differentiator_sizing_fails_on_one_line(tmp_path, capsys):
+    bad = written(tmp_path, changed("supply", "vdd", None))
+    status = differentiator.main(["--design", str(bad), "--runs", str(tmp_path / "runs")])
+    printed = capsys.readouterr()
+    print(f"differentiator: status {status}, stderr {printed.err.strip()}")
+
+    assert status == 1
+    assert printed.err.splitlines() == [f"{differentiator.COMMAND}: {bad}: table [supply] has no key 'vdd'"]
+    assert not (tmp_path / "runs").exists()

@@ -60,6 +60,16 @@ def main(argv=None) -> int:
                         "build/gds/uwb_pg.gds)")
     parser.add_argument("--design", type=Path, default=design_file.DESIGN)
     args = parser.parse_args(argv)
+
+    # report a bad design file on one line
+    try:
+        return write(args)
+    except (design_file.DesignError, OSError) as error:
+        print(f"uwb_pg: {error}", file=sys.stderr)
+        return 1
+
+
+def write(args: argparse.Namespace) -> int:
     design = design_file.load(args.design)
     if args.gds:
         path = uwb_pg_layout.write_gds(design, args.gds, args.design)

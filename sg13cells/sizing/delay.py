@@ -594,9 +594,16 @@ def main(argv=None) -> int:
                         help="extracted tt fpeak over the schematic's, from the last extracted run (default 1)")
     args = parser.parse_args(argv)
 
+    # check the design file and its block before any run, so that a bad value fails on one line
+    try:
+        design = design_file.load()
+        block.netlist(design)
+    except (design_file.DesignError, OSError) as error:
+        print(f"delay: {error}", file=sys.stderr)
+        return 1
+
     # sweep the stage at tt, then centre fpeak over the corners, on the schematic aimed below the band's centre
     # by the layout's ratio
-    design = design_file.load()
     aim = schematic_centre(args.layout_ratio)
     print(f"centre on the schematic: {aim:.3f} GHz (band centre {TARGET_GHZ:.3f} GHz over layout ratio "
           f"{args.layout_ratio:g})", flush=True)

@@ -571,7 +571,9 @@ def main(argv=None) -> int:
     def say(text: str = "") -> None:
         print(text, file=out, flush=True)
 
+    # check the design file before the sizing, so that a bad one fails first
     try:
+        design.load(args.design)
         return run(args, say)
     except (ValueError, OSError, RuntimeError, VectorError) as error:
         print(f"{COMMAND}: {error}", file=sys.stderr)
