@@ -181,7 +181,7 @@ def prepare(case: Case, out: Path, models: set[str]) -> Path:
     text, count = set_pre_layout(cells, case.pre_layout, models, str(written / CELLS))
     (folder / DECK).write_text(deck)
     (folder / CELLS).write_text(text)
-    print(f"pre_layout: {case.name}: pre_layout={case.pre_layout} on {count} devices", flush=True)
+    print(f"pre_layout: {case.name}: pre_layout={case.pre_layout} on {count} MOS lines", flush=True)
     return folder
 
 
