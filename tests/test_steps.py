@@ -158,3 +158,23 @@ def test_a_run_on_another_solver_than_asked_fails(tmp_path):
 def test_a_failing_run_fails(tmp_path):
     with pytest.raises(StepError, match="ngspice failed"):
         tiny_run(tmp_path, ".include missing.spice\n", "SPARSE 1.3")
+
+
+# table
+
+def fake(name: str, seconds: float, vpp: float) -> steps.Trial:
+    return steps.Trial(name, seconds, dict(steps.parse_figures(OUTPUT), vpp_mv=vpp))
+
+
+def test_vpp_change_is_signed_against_the_deck_as_written():
+    written, low, high, schematic = fake("a", 30, 500), fake("b", 8, 450), fake("c", 9, 505), fake("d", 7.5, 465)
+    rows = [("extracted, as written", written, True), ("extracted, low", low, True),
+            ("extracted, high", high, True), ("schematic", schematic, False)]
+    sim = steps.Sim(steps.ROOT, steps.ROOT, steps.ROOT, 20.0)
+    text = steps.report("a run", rows, sim, steps.Sim(steps.ROOT, steps.ROOT, steps.ROOT, 8.0))
+    print(text)
+    lines = {line.split(" | ")[0].lstrip("| "): line for line in text.splitlines() if line.startswith("| ")}
+    assert lines["extracted, low"].endswith("| -10.00 |") and lines["extracted, high"].endswith("| +1.00 |")
+    assert lines["extracted, as written"].endswith("| +0.00 |") and lines["schematic"].endswith("|  |")
+    assert "4.00 times as long as the schematic's (30.0 s against 7.5 s)" in " ".join(text.split())
+    assert "20.0 s and 8.0 s, 2.50 times" in text

@@ -9,6 +9,7 @@ import shlex
 import shutil
 import subprocess
 import sys
+import textwrap
 import time
 import tomllib
 from dataclasses import dataclass
@@ -24,6 +25,7 @@ BENCH = "pulse"
 CORNER = "tt"
 MODULE = "sg13cells.measure.pulse"
 FIGURES = ("vpp_mv", "fpeak_ghz", "bw10_mhz", "energy_pj", "fourier_dev_db")
+WIDTH = 105
 
 # the corner's supply, which the measurement must be given as the post line is
 VDD = "1.2"
@@ -265,18 +267,22 @@ def table(rows: list[tuple[str, Trial, bool]], reference: Trial) -> str:
     return "\n".join(lines) + "\n"
 
 
+def paragraph(text: str) -> str:
+    return textwrap.fill(text, WIDTH, break_long_words=False, break_on_hyphens=False)
+
+
 def report(run: str, rows: list[tuple[str, Trial, bool]], extracted: Sim, schematic: Sim) -> str:
     reference = rows[0][1]
     schematic_trial = rows[-1][1]
     ratio = reference.seconds / schematic_trial.seconds
     sim_ratio = extracted.seconds / schematic.seconds
-    return (f"Time-step trials of the `{BENCH}` testbench at {CORNER} ({run}). Each time is the wall time of "
-            f"ngspice alone, from its start to its exit, because the budgets count wall time. Each vpp change "
-            f"is against the extracted deck as written.\n\n"
-            + table(rows, reference) +
-            f"\nThe extracted deck as written took {ratio:.2f} times as long as the schematic's "
+    head = (f"Time-step trials of the `{BENCH}` testbench at {CORNER}, from {run}. Each time is the wall time "
+            f"of ngspice alone, from its start to its exit, because the budgets count wall time. Each vpp "
+            f"change is against the extracted deck as written.")
+    tail = (f"The extracted deck as written took {ratio:.2f} times as long as the schematic's "
             f"({reference.seconds:.1f} s against {schematic_trial.seconds:.1f} s). The whole `signoff sim` "
-            f"commands took {extracted.seconds:.1f} s and {schematic.seconds:.1f} s, {sim_ratio:.2f} times.\n")
+            f"commands took {extracted.seconds:.1f} s and {schematic.seconds:.1f} s, {sim_ratio:.2f} times.")
+    return paragraph(head) + "\n\n" + table(rows, reference) + "\n" + paragraph(tail) + "\n"
 
 
 def main(argv=None) -> int:
@@ -292,8 +298,8 @@ def main(argv=None) -> int:
 
     try:
         # name the run before anything is written
-        cores = f"core {args.core} of {os.cpu_count()} (`taskset -c {args.core}`)" if args.core is not None \
-            else f"no pinned core ({os.cpu_count()} cores)"
+        cores = f"pinned to core {args.core} of {os.cpu_count()} (`taskset -c {args.core}`)" \
+            if args.core is not None else f"on any of the {os.cpu_count()} cores"
         load = os.getloadavg()[0]
         sources, version = git_describe(), signoff_version()
         today = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
@@ -322,10 +328,10 @@ def main(argv=None) -> int:
                            args.runs / "variants"), False))
 
         # write the run line
-        run = (f"`{shlex.join([COMMAND, *argv])}` on the sources of {sources}, {today}, {version}, "
-               f"every run on {cores}, one after another, ngspice with one thread, load average "
-               f"{load:.1f} at the start and {os.getloadavg()[0]:.1f} at the end"
-               + (f", {args.note}" if args.note else ""))
+        note = f" {args.note[:1].upper()}{args.note[1:].rstrip('.')}." if args.note else ""
+        run = (f"`{COMMAND} {shlex.join(argv)}` on the sources of {sources}, {today}, {version}. Every run was "
+               f"{cores}, one after another, with ngspice on one thread.{note} The load average was "
+               f"{load:.1f} at the start and {os.getloadavg()[0]:.1f} at the end")
     except StepError as error:
         print(f"steps: {error}", file=sys.stderr)
         return 1
