@@ -500,7 +500,7 @@ def report(results: dict) -> str:
     for kind in ("nmos", "pmos"):
         f = op[kind]
         text.append(f"| {kind.upper()} | {f['whole_ff_per_um']:.3f} | {f['bare_ff_per_um']:.3f} | "
-                    f"{f['allowance_ff_per_um']:.3f} | {f['share']:.0%} | {f['to_drain_ff_per_um']:.3f} |")
+                    f"{f['allowance_ff_per_um']:.3f} | {f['share'] * 100:.0f} % | {f['to_drain_ff_per_um']:.3f} |")
 
     # stage probe
     text += ["", f"One delay stage (wn {stage['wn']:g}, wp {stage['wp']:g} um), driven by a stage of its own size "
