@@ -336,21 +336,22 @@ gate's edges. Kept on top of the extraction, that allowance moves fpeak at ss_wc
 ### Schematic against layout
 
 The layout's tap buffers have one finger of 4.0 and 8.0 um (`designs/uwb_pg.toml`), where the sized
-schematic had four of 1.0 and 2.0 um. With that change alone the schematic's tt fpeak fell from 4.010
-to 3.573 GHz and vpp from 504 to 451 mV (`signoff sim signoff/uwb_pg.toml pulse --corner tt
---schematic` on commit e9b0af3, and again with the four-finger buffer restored in a scratch copy),
-while the extracted layout gives 3.988 GHz and 486 mV. A probe of one delay stage (wn 0.55, wp
-1.155 um) driving the buffer at tt shows the first part: the stage's falling delay is 74.2 ps into the
-one-finger buffer and 66.8 ps into the four-finger one, so the models give the one-finger buffer a
-larger input load.
+schematic had four of 1.0 and 2.0 um. With that change alone the schematic's tt fpeak falls from 4.037
+to 3.600 GHz and vpp from 518 to 465 mV (the pulse bench on the current design's schematic with each
+buffer, in the probes at the end of this section), while the extracted layout with the one-finger
+buffer lands near the four-finger schematic (the tt row of Results on the extracted layout). A probe of
+one delay stage of the current design (wn 0.55, wp 1.185 um) driving the buffer at tt shows why. The
+stage's falling delay is 80.8 ps into the one-finger buffer and 73.4 ps into the four-finger one, so
+the models give the one-finger buffer a larger input load.
 
 The layout also runs faster than its own schematic, and the reason is the kit's `pre_layout` switch.
 Every MOS line of the schematic takes the kit's default `pre_layout=1`, which adds an allowance for the
 capacitance at the gate's edges (a longer overlap and charge length in the model). The extracted
 netlist that signoff writes sets `pre_layout=0` on every device and adds the extracted wiring in its
 place. An operating-point run of one 1 um by 0.13 um device at tt, with gate and drain at 0.6 V, puts
-the allowance at 0.39 fF per um of gate width for the NMOS and 0.47 fF/um for the PMOS, a third or
-more of the gate's whole capacitance. The runs below separate the two parts. They use the tt decks
+the allowance at 0.385 fF per um of gate width for the NMOS and 0.489 fF/um for the PMOS (the probes at
+the end of this section). That is 35 % of the PMOS gate's whole capacitance, but only 24 % of the NMOS
+gate's, a quarter rather than a third. The runs below separate the two parts. They use the tt decks
 that `signoff sim signoff/uwb_pg.toml pulse` wrote on the design of commits ae48a7f to 430eca5
 (schematic and extracted), and the extracted deck with the ss_wcs_hot model sections and 125 C, which
 gives signoff's ss_wcs_hot figures back. Each was run by ngspice on one core with the `pre_layout`
@@ -367,22 +368,74 @@ value of every device set as shown, and measured by `python -m sg13cells.measure
 
 The extracted wiring lowers fpeak by 15 % from the bare schematic, and the allowance lowers it by 24 %,
 so the schematic with its allowance is slower than the extracted layout without it. The junction areas
-of the NAND2 and NOR2 gates are not the reason: the tt schematic with the drawn areas of the layout on
-those 8 devices gave fpeak 3.601 GHz and vpp 470 mV.
+of the NAND2 and NOR2 gates are not the reason. With the layout's drawn areas on those 8 devices the tt
+schematic gives fpeak 3.600 GHz and vpp 469 mV, against 3.600 GHz and 465 mV with the kit's own areas
+(the probes at the end of this section).
 
 This is the block's largest open risk. The signed-off figures hold only if the extraction gives back
-what `pre_layout=0` takes away. For the narrow delay stages the extracted wiring from each tap's gate to
-its drain (0.70 fF, 0.41 fF per um of the stage's width) is larger than the allowance's own gate-to-drain
-part (0.13 fF/um in the operating-point run). For the wide shaping devices it gives far less: MP2's
-54.6 um gate couples 1.9 fF to X and 11.2 fF in all, where the whole allowance is about 26 fF. On one
-device alone the gap is the same: `signoff extract signoff/primitives.toml nmos_ptap_ring` gives the
-library's two 1 um NMOS fingers 0.068 fF from gate to drain and 0.041 fF from gate to source, 0.05 fF
-per um of gate width against an allowance of 0.39 fF/um, so the extraction holds little of the
-capacitance that `pre_layout=0` leaves out. With the allowance kept on top of the extraction, which
-counts the wiring near the gate twice and so bounds the capacitance from above, fpeak falls to
-2.536 GHz and vpp to 170 mV at ss_wcs_hot, outside the band and under the 250 mV row. No locked row
-judges this case, and no run here shows which of the two netlists silicon follows. The schematic
-figures below are those of the kit's default, `pre_layout=1`.
+what `pre_layout=0` takes away. For the delay stages of taps t1 to t4 the extracted wiring from the
+stage's gate to its drain (0.704 fF, 0.406 fF per um of the stage's width) is larger than the
+allowance's own gate-to-drain part (0.126 fF/um for the NMOS and 0.127 fF/um for the PMOS in the
+operating-point run). The first stage, whose gate is clk_d, is the exception. Its extracted wiring from
+gate to drain is only 0.134 fF (0.077 fF/um), less than the allowance's gate-to-drain part. For the wide
+shaping devices the extraction gives far less. MP2's 54.6 um gate couples 1.88 fF to X and 11.21 fF in
+all, where its allowance is about 27 fF. On one device alone the gap is the same. `signoff extract
+signoff/primitives.toml nmos_ptap_ring` gives the library's two 1 um NMOS fingers 0.068 fF from gate to
+drain and 0.041 fF from gate to source, 0.054 fF per um of gate width against an allowance of
+0.385 fF/um, so the extraction holds little of the capacitance that `pre_layout=0` leaves out. Each of
+these readings is in the probes at the end of this section. With the allowance kept on top of the
+extraction, which counts the wiring near the gate twice and so bounds the capacitance from above, fpeak
+falls to 2.536 GHz and vpp to 170 mV at ss_wcs_hot, outside the band and under the 250 mV row. No
+locked row judges this case, and no run here shows which of the two netlists silicon follows. The
+schematic figures below are those of the kit's default, `pre_layout=1`.
+
+`make allowance-probes` repeats the probes that this section quotes, apart from the table above, and
+writes the tables below. It extracts uwb_pg and nmos_ptap_ring in its own run folder, and every ngspice
+run takes one core.
+
+<!-- generated by `python -m sg13cells.sizing.allowance`; do not edit between these lines -->
+Run: `python -m sg13cells.sizing.allowance --workers 2 --doc doc/uwb_pg.md` on the sources of 98b421e, 2026-12-23, signoff 1.6c, one core each ngspice run, 2 at a time, at tt.
+
+Operating point of one 1 um by 0.13 um device, gate and drain at 0.6 V, with the kit's PSP variables (cgg with both overlaps, cgsol and cgdol):
+
+| device | gate, pre_layout=1 (fF/um) | gate, pre_layout=0 (fF/um) | allowance (fF/um) | of the whole | allowance to the drain (fF/um) |
+|---|---|---|---|---|---|
+| NMOS | 1.603 | 1.219 | 0.385 | 24 % | 0.126 |
+| PMOS | 1.382 | 0.893 | 0.489 | 35 % | 0.127 |
+
+One delay stage (wn 0.55, wp 1.185 um), driven by a stage of its own size and loaded by the next stage and the tap buffer, which drives a NAND2 and a NOR2 input:
+
+| tap buffer | stage falling delay (ps) | stage rising delay (ps) |
+|---|---|---|
+| 1 x 4 / 8 um | 80.8 | 73.8 |
+| 4 x 1 / 2 um | 73.4 | 67.3 |
+
+The pulse bench on the schematic (pre_layout=1):
+
+| schematic | fpeak (GHz) | vpp (mV) | bw10 (MHz) | energy (pJ) |
+|---|---|---|---|---|
+| tap buffer of 1 finger | 3.600 | 465 | 2586 | 2.94 |
+| tap buffer of 4 fingers | 4.037 | 518 | 2907 | 2.50 |
+| NAND2 and NOR2 with the layout's junction areas | 3.600 | 469 | 2586 | 2.92 |
+
+Extracted wiring capacitance:
+
+| reading | fF | fF per um of gate width |
+|---|---|---|
+| stage of t0, gate (clk_d) to drain | 0.134 | 0.077 |
+| stage of t1, gate (t0) to drain | 0.704 | 0.406 |
+| stage of t2, gate (t1) to drain | 0.704 | 0.406 |
+| stage of t3, gate (t2) to drain | 0.704 | 0.406 |
+| stage of t4, gate (t3) to drain | 0.704 | 0.406 |
+| MP2 gate, 54.6 um, to X | 1.88 | 0.034 |
+| MP2 gate net, in all | 11.21 | 0.205 |
+| MP2's allowance from the operating point | 26.7 | 0.489 |
+| nmos_ptap_ring, 2 um, gate to drain | 0.068 | |
+| nmos_ptap_ring, gate to source | 0.041 | |
+| nmos_ptap_ring, gate to drain and source | 0.108 | 0.054 |
+
+The taps' gate-to-drain wiring runs from 0.134 fF (t0) to 0.704 fF (t1).
+<!-- end of the part generated by `python -m sg13cells.sizing.allowance` -->
 
 ## Results on the schematic
 
