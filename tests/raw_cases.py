@@ -67,3 +67,26 @@ def not_a_number(tmp_path, raw_file):
     path = tmp_path / "nan.raw"
     path.write_bytes(raw_file.read_bytes()[:-8] + struct.pack("<d", float("nan")))
     return path
+
+
+def empty(tmp_path, raw_file):
+    path = tmp_path / "empty.raw"
+    path.write_bytes(b"")
+    return path
+
+
+def cut_in_header(tmp_path, raw_file):
+    path = tmp_path / "header.raw"
+    data = raw_file.read_bytes()
+    path.write_bytes(data[: data.index(b"Variables:")])
+    return path
+
+
+def without_command(tmp_path, raw_file):
+    """The raw file as ngspice before version 44 writes it, with no Command line."""
+    path = tmp_path / "no_command.raw"
+    lines = raw_file.read_bytes().split(b"\n")
+    kept = [line for line in lines if not line.startswith(b"Command:")]
+    assert len(kept) == len(lines) - 1, "the raw file has no Command line to drop"
+    path.write_bytes(b"\n".join(kept))
+    return path

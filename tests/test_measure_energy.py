@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from sg13cells.measure.energy import main
-from .raw_cases import FIGURE, ROOT, missing, not_a_number, random_bytes, run_deck as run_deck_in, run_module, truncated
+from .raw_cases import (cut_in_header, empty, FIGURE, ROOT, missing, not_a_number, random_bytes,
+                        run_deck as run_deck_in, run_module, truncated, without_command)
 
 DECK = ROOT / "tests" / "cases" / "energy16.sp"
 OPTIONS = ("--period", "10n", "--pulses", "16", "--last", "2", "--vdd", "1.2")
@@ -235,8 +236,10 @@ def test_unreadable_meas_fails(make, reason, runs, tmp_path):
 
 @pytest.mark.parametrize("make, reason", [
     (missing, "no such raw file"),
+    (empty, "empty raw file, 0 bytes"),
+    (cut_in_header, "cut off or not a raw file"),
     (random_bytes, "not a readable raw file"),
-    (truncated, "cannot read the vectors"),
+    (truncated, "cut off, cannot read the vectors"),
     (not_a_number, "non-finite values"),
 ], ids=lambda item: getattr(item, "__name__", None))
 def test_unreadable_raw_fails(make, reason, runs, tmp_path):
@@ -262,3 +265,12 @@ def test_bad_options_fail(options, reason, runs):
 
     assert run.returncode == 1
     assert reason in run.stderr
+
+
+def test_a_raw_file_without_command_line_reads_as_ngspice(runs, tmp_path):
+    folder = runs["good"]
+    run = measure(without_command(tmp_path, folder / "energy16.raw"), folder / "energy16.meas")
+    print(f"energy: no Command line: {run.stderr.strip()}")
+
+    assert run.returncode == 0, run.stderr
+    assert run.stdout == measure(folder / "energy16.raw", folder / "energy16.meas").stdout

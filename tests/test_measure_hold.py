@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from sg13cells.measure.hold import main
-from .raw_cases import cut_short, FIGURE, missing, not_a_number, random_bytes, run_deck, run_module, truncated
+from .raw_cases import (cut_in_header, cut_short, empty, FIGURE, missing, not_a_number, random_bytes, run_deck,
+                        run_module, truncated, without_command)
 
 VDD = 1.2
 UA = 1e-6
@@ -91,9 +92,11 @@ def ac_sweep(tmp_path, raw_file):
 
 @pytest.mark.parametrize("make, reason", [
     (missing, "no such raw file"),
+    (empty, "empty raw file, 0 bytes"),
+    (cut_in_header, "cut off or not a raw file"),
     (random_bytes, "not a readable raw file"),
-    (truncated, "no vector v(clk), i(vvdd)"),
-    (cut_short, "cannot read the vectors"),
+    (truncated, "cut off"),
+    (cut_short, "cut off, cannot read the vectors"),
     (not_a_number, "non-finite values"),
     (three_points, "holds 3 points, not two"),
     (without_vdd_point, "0 points with clk within 1 mV of vdd"),
@@ -108,3 +111,11 @@ def test_undecided_current_fails(make, reason, tmp_path, raw_file):
     assert run.returncode == 1
     assert reason in run.stderr
     assert not FIGURE.findall(run.stdout)
+
+
+def test_a_raw_file_without_command_line_reads_as_ngspice(tmp_path, raw_file, capsys):
+    figures = figures_of(capsys, without_command(tmp_path, raw_file))
+    expected = figures_of(capsys, raw_file)
+    print(f"hold: no Command line: {figures}, with it: {expected}")
+
+    assert figures == expected

@@ -12,7 +12,8 @@ from scipy.optimize import brentq
 
 from sg13cells.measure import pulse as pulse_module
 from sg13cells.measure.pulse import fcc_mask, main, parse_seconds, PulseError
-from .raw_cases import FIGURE, missing, not_a_number, random_bytes, run_deck, run_module, truncated
+from .raw_cases import (cut_in_header, empty, FIGURE, missing, not_a_number, random_bytes, run_deck, run_module,
+                        truncated, without_command)
 
 VDD = 1.2
 NS = 1e-9
@@ -473,8 +474,10 @@ def step_output(tmp_path, raw_file):
 
 @pytest.mark.parametrize("make, options, reason", [
     (missing, (), "no such raw file"),
+    (empty, (), "empty raw file, 0 bytes"),
+    (cut_in_header, (), "cut off or not a raw file"),
     (random_bytes, (), "not a readable raw file"),
-    (truncated, (), "cannot read the vectors"),
+    (truncated, (), "cut off, cannot read the vectors"),
     (not_a_number, (), "non-finite values"),
     (without_x, (), "no vector v(x)"),
     (ac_sweep, (), "complex vectors"),
@@ -496,3 +499,11 @@ def test_undecided_pulse_fails(make, options, reason, tmp_path, raw_file):
     assert run.returncode == 1
     assert reason in run.stderr
     assert not FIGURE.findall(run.stdout)
+
+
+def test_a_raw_file_without_command_line_reads_as_ngspice(tmp_path, raw_file, clean_figures):
+    run = measure(without_command(tmp_path, raw_file))
+    print(f"pulse: no Command line: {run.stderr.strip()}")
+
+    assert run.returncode == 0, run.stderr
+    assert {name: float(value) for name, value in FIGURE.findall(run.stdout)} == clean_figures

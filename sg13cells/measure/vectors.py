@@ -12,6 +12,11 @@ from spicelib import RawRead
 # name a dut as the bench's vector suffix, in lower case
 DUT_NAME = re.compile(r"[a-z0-9_]+")
 
+# the lines that end a raw file's header, binary or text, and how far into the file to look for them
+BINARY = b"Binary:\n"
+VALUES = b"Values:\n"
+HEADER_BYTES = 1 << 20
+
 
 class VectorError(Exception):
     """The raw file does not hold the vectors a measurement needs."""
@@ -42,21 +47,48 @@ def significant(value: float) -> float:
     return float(f"{value:.6g}")
 
 
+def cut_off(path: Path, raw: RawRead, size: int) -> None:
+    """Fail when the binary data of the first plot holds fewer bytes than its points and vectors need, 8 a
+    value, or 16 for complex ones."""
+    with path.open("rb") as handle:
+        head = handle.read(HEADER_BYTES)
+    binary, values = head.find(BINARY), head.find(VALUES)
+    if binary < 0 and values < 0:
+        raise VectorError(f"{path}: no Binary: or Values: line in its first {HEADER_BYTES} bytes")
+    if binary < 0 or 0 <= values < binary:
+        return
+
+    # count the data bytes after the Binary: line
+    found = size - binary - len(BINARY)
+    expected = raw.nPoints * raw.nVariables * (16 if "complex" in raw.flags else 8)
+    if found < expected:
+        raise VectorError(f"{path}: cut off, cannot read the vectors: the data holds {found} of the {expected} bytes "
+                          f"of {raw.nPoints} points of {raw.nVariables} vectors")
+
+
 def read(path: Path, wanted: list[str], foreign: str, least: int = 1, ac: bool = False) -> dict[str, np.ndarray]:
     """The wanted vectors by lower-case name, each finite and of one length of at least least points; complex
     from an ac analysis when ac is set, else real. Any other stored vector that fully matches the pattern
     foreign is an error, as a dut the caller did not name."""
     if not path.is_file():
         raise VectorError(f"{path}: no such raw file")
+    size = path.stat().st_size
+    if not size:
+        raise VectorError(f"{path}: empty raw file, 0 bytes")
 
     # read the header
-    # Catch every exception here, since spicelib raises assorted types on a garbled or truncated file.
+    # Catch every exception here, since spicelib raises assorted types on a garbled or truncated file. Read
+    # every file as ngspice's, because spicelib can only guess the simulator from a Command line, which ngspice
+    # writes from version 44 on.
     try:
-        raw = RawRead(path, verbose=False)
+        raw = RawRead(path, dialect="ngspice", verbose=False)
         names = raw.get_trace_names()
         flags = raw.flags
     except Exception as error:
         raise VectorError(f"{path}: not a readable raw file ({type(error).__name__}: {error})") from error
+    if not raw.plots:
+        raise VectorError(f"{path}: cut off or not a raw file, with no whole plot header in its {size} bytes")
+    cut_off(path, raw, size)
 
     # check the kind of analysis, since a cast to float would keep only the real part of ac vectors
     if ac != ("complex" in flags):
