@@ -214,6 +214,21 @@ def test_stage_delay_against_ngspice_meas(tmp_path):
     assert sized.stage_delays_ps == pytest.approx(second, rel=0.01)
 
 
+# report
+
+@pytest.mark.parametrize("high, low", [(1.357, 1.376), (0.051, 0.048)])
+def test_corner_table_gives_the_held_current_high_then_low(high, low):
+    figures = {"fpeak_ghz": 3.6, "vpp_mv": 465, "bw10_mhz": 2586, "energy_pj": 2.94, "fall_ratio": 0.0021,
+               "x_rest_v": 0.364, "x_drift_mv": 0.01}
+    tt = delay.Result("tt", "tt", {"wn": 0.55}, figures, [0.0, 140.0, 295.0])
+    table = delay.corner_table([tt], {"tt": {"idd_high_ua": high, "idd_low_ua": low}})
+    print(table)
+
+    head, _, row = table.splitlines()
+    assert head.endswith("| held high / low (uA) |")
+    assert row.endswith(f"| {high:.3f} / {low:.3f} |")
+
+
 # held-clock current
 
 def test_leakage_by_part_against_the_hold_bench(tmp_path):

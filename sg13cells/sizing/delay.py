@@ -407,7 +407,8 @@ def hold_currents(design: dict, runs: Path = RUNS) -> dict[str, dict[str, float]
         except VectorError as error:
             raise SizingError(f"hold measurement at {name} failed: {error}") from error
         found[name] = figures
-        print(f"  hold {name}: {figures['idd_low_ua']:.3f} / {figures['idd_high_ua']:.3f} uA", flush=True)
+        print(f"  hold {name}: {figures['idd_high_ua']:.3f} / {figures['idd_low_ua']:.3f} uA, clock high / low",
+              flush=True)
     return found
 
 
@@ -529,7 +530,7 @@ def corner_table(results: list[Result], hold: dict | None = None) -> str:
             "energy (pJ) | fall ratio | X at rest (V) | X drift (mV) |")
     rule = "|---|---|---|---|---|---|---|---|---|---|"
     if hold is not None:
-        head += " held low / high (uA) |"
+        head += " held high / low (uA) |"
         rule += "---|"
     lines = [head, rule]
     for r in results:
@@ -539,7 +540,7 @@ def corner_table(results: list[Result], hold: dict | None = None) -> str:
                 f"{f['fpeak_ghz']:.3f} | {f['vpp_mv']:.0f} | {f['bw10_mhz']:.0f} | {f['energy_pj']:.2f} | "
                 f"{f['fall_ratio']:.4f} | {f['x_rest_v']:.3f} | {f['x_drift_mv']:.2f} |")
         if hold is not None:
-            line += f" {hold[r.corner]['idd_low_ua']:.3f} / {hold[r.corner]['idd_high_ua']:.3f} |"
+            line += f" {hold[r.corner]['idd_high_ua']:.3f} / {hold[r.corner]['idd_low_ua']:.3f} |"
         lines.append(line)
     return "\n".join(lines)
 
