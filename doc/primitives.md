@@ -49,9 +49,13 @@ ring, and every ring must hold a device. The command exits non-zero on any probl
 | `GDS not found: PATH`, `GDS unreadable: PATH: reason` | a missing, garbled or multi-top file |
 
 A gap in a ring's pSD or NWell leaves that part of the band untied, so the check also holds every
-ring's Activ under its own implant. In one probe, a 1 um pSD gap across a side of `nmos_ptap_ring`
-failed the kit's DRC (run_drc.py) only on Cnt.g1 and Cnt.g2, from the contacts at its edges, so a gap
-that falls between two contacts may pass DRC. Contacts are judged by signoff's DRC. The planted fault `ring_gap` (`tests/cases/faults/ring_gap.patch`) leaves the right side out of every
+ring's Activ under its own implant. `python -m sg13cells.checks.psd_gap` cuts two gaps into the pSD
+of `nmos_ptap_ring`'s right side and runs the kit's `run_drc.py`, without the density rules, on each.
+On commit d6ac259 (2026-12-23) the intact ring had no violation. A 1 um gap failed only Cnt.g1 and
+Cnt.g2, two markers each, at the contacts it uncovers in whole or in part. A 0.17 um gap between two
+contacts, the widest that keeps Cnt.g2's 0.09 um from both, failed only pSD.b.
+
+The planted fault `ring_gap` (`tests/cases/faults/ring_gap.patch`) leaves the right side out of every
 ring. signoff applies it to a copy, runs `make gds` and `make ring-check`, and expects `ring open`.
 
 ## Delay chain
@@ -157,9 +161,10 @@ Logical effort gives FO1 / FO4 = (p + 1) / (p + 4), which is 0.30 .. 0.40 for a 
 0.3 .. 1. That run gave 66.11 / 208.32 ps = 0.317 rising and 53.49 / 161.43 ps = 0.331 falling, inside
 that range with its 15 % margin.
 
-`test_bench_sees_one_weak_stage` narrows the nmos of stage 3 by 10 % in the schematic netlist. In its
-first run (2026-12-22, in the commit that added it) the bench gave stage_mismatch_pct 2.67 % with stage 3 as the worst, so a single device of that size
-off by 10 % is just past the row's limit.
+`test_bench_sees_one_weak_stage` narrows the nmos of stage 3 by 10 % in the schematic netlist. In a
+pytest run of `tests/test_chain_bench.py` on commit d6ac259 (2026-12-23) it printed stage_mismatch_pct
+2.67 % with stage 3 as the worst, so a single device of that size off by 10 % is just past the row's
+limit.
 
 ## Matched pairs
 
@@ -295,15 +300,18 @@ simulations do not show what the dummies do for the end fingers.
 `tests/test_pair_bench.py` runs both pair benches on the schematic netlists at tt, where the offset of
 every pair is under 1 uV. It then puts 10 ohm in series with one device's source of the small pair, and
 ties each bulk to its own source to keep the body effect out. At balance each device carries 20 uA, so
-the hand value is 0.200 mV, with the degenerated gate higher. The bench gave 0.2125 mV with the right
-sign on each side (the lower Vds of that device adds about 6 %), and the test allows 10 %. A servo
-deck run through spicelib (`tests/cases/pair_servo.sp`), which drives vid from the current difference
-at a gain of 1e7 V/A, found 0.21243 mV against the sweep's 0.21250 mV.
+the hand value is 0.200 mV, with the degenerated gate higher. The test allows 10 %. A servo deck run
+through spicelib (`tests/cases/pair_servo.sp`) drives vid from the current difference at a gain of
+1e7 V/A, and `test_sweep_agrees_with_servo` compares it with the sweep. In a pytest run of
+`tests/test_pair_bench.py` on commit d6ac259 (2026-12-23) the bench gave +0.2125 mV with 10 ohm in A's
+source and -0.2125 mV with it in B's, and the servo found 0.21243 mV against the sweep's 0.21250 mV.
+The lower Vds of the degenerated device adds the 6 % over the hand value.
 
 `tests/test_mirror_bench.py` runs the mirror bench on the schematic netlists at tt and compares each
-output's ratio with its drawn W/L over the reference's: 1.00000, 1.00000 and 1.99999 against 1, 1
-and 2. With the small mirror's output redrawn to 6 and to 2 fingers, the bench read 1.50000 and 0.50000,
-each a 50 % error, against hand values of 1.5 and 0.5.
+output's ratio with its drawn W/L over the reference's. `test_resized_output_is_read_as_drawn` then
+gives the small mirror's output 6 and 2 fingers in its netlist line. In a pytest run on commit d6ac259
+(2026-12-23) the showcase mirrors read 1.00000, 1.00000 and 1.99999 against 1, 1 and 2, and the
+resized outputs 1.50000 and 0.50000, each a 50 % error, against hand values of 1.5 and 0.5.
 
 ## MIM capacitor arrays
 
@@ -377,16 +385,30 @@ These do not:
   no capacitance to N, but a small one remains in silicon.
 - A unit at the end of a row whose tab points at a dummy column (two such units in two rows, one in
   a single row) faces N where the other units face a top plate. The dummy columns are therefore moved
-  out until those tabs end 8 um from the dummies' plates. The extraction still gives each of those
-  units 0.026 fF less routing than the others in `cmim_3cap_w5` (1.455 fF), which is 0.07 % of a
+  out until those tabs end 8 um from the dummies' plates. In the extraction of `cmim_3cap_w5` below,
+  A's routing still comes out 0.052 fF short of four units at the mean of B's and C's (1.455 fF a
+  unit). If A's inner units match B's and C's, each end unit gets 0.026 fF less, which is 0.07 % of a
   5 um unit.
 - Tabs and trunks of different capacitors run side by side and cross under the buses, so the
   capacitance between two tops is not matched (see the extraction below).
 
-Put the array's N on the node whose substrate capacitance matters least: the bottom plates and bands
-give N about 44 fF to the substrate in `cmim_co_cd`, against about 10 fF for each top. In
-`cmim_3cap_w5` the extraction gives N 27.5 fF to the substrate, and between the tops 5.7 fF (TA to
-TB), 4.2 fF (TA to TC) and 6.4 fF (TB to TC).
+### Parasitic capacitance
+
+The table gives the showcase arrays' parasitic capacitance in fF, from `signoff extract
+signoff/primitives.toml CELL --to DIR` and `python -m sg13cells.measure.mim_parasitics DIR/CELL.spice`
+on commit d6ac259 (2026-12-23, signoff 1.6c). The extraction puts each capacitor's routing between its
+top and N. Where a row gives a figure for each top, they are in the order TA, TB, TC.
+
+| figure | `cmim_1to1_w5` | `cmim_co_cd` | `cmim_3cap_w5` |
+|---|---|---|---|
+| N to the substrate | 19.57 | 43.56 | 27.51 |
+| each top to the substrate | 3.26, 3.26 | 10.59, 9.78 | 9.68, 2.62, 4.08 |
+| between the tops | 4.99 | 11.38 | 5.75 (TA to TB), 4.18 (TA to TC), 6.39 (TB to TC) |
+| routing to N | 4.480, 4.480 | 13.54, 11.17 | 5.767, 2.911, 2.908 |
+| routing to N, a unit | 2.240, 2.240 | 2.708, 2.792 | 1.442, 1.455, 1.454 |
+
+Put the array's N on the node whose substrate capacitance matters least. The bottom plates and bands
+give N 43.56 fF to the substrate in `cmim_co_cd`, against about 10 fF for each top.
 
 ### Showcase cells and bench `caps`
 
@@ -443,9 +465,11 @@ units are the weakest here. Signoff judges `cap_ratio` without mismatch.
 `tests/test_caps_bench.py` reads the area capacitance of the typical corner (`cap_carea`, 1.5 fF/um2)
 from `cornerCAP.lib` and the perimeter capacitance (CJSW, 0.04 fF/um) from the cmim model, and
 compares the bench's capacitance a unit, on the schematic netlists at tt, with the hand value. The
-arrays gave 38.300 fF (5 um) and 99.711 fF (8.1 um) a unit, equal to the hand values, and the test
-allows 2 %. The extracted `cmim_1to1_w5` adds 4.48 fF of routing to 76.60 fF, which makes up its
-81.08 fF at tt.
+test allows 2 %. In a pytest run on commit d6ac259 (2026-12-23) the arrays gave 38.300 fF (5 um) and
+99.711 fF (8.1 um) a unit, equal to the hand values. The extraction of `cmim_1to1_w5` (Parasitic
+capacitance) puts 4.48 fF of routing on each top. Added to the schematic's 76.60 fF
+(2 x 38.300 fF), that makes up the 81.08 fF that signoff read at tt on commit b020b98 (MIM capacitor
+arrays, Results).
 
 `tests/test_cmim_array.py` reads arrays of three and four capacitors back from GDS and follows each
 labelled bus through TopVia2, the trunks and the tabs to its MIM units: each reaches exactly its own
