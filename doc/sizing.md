@@ -52,8 +52,9 @@ rests between 0.32 and 0.46 V on the schematic at every corner.
 The buffers, tap buffers, gates and shaping devices are hand choices, made with exploratory runs of
 the `pulse` testbench at tt and ss_bcs_hot that are not kept. The gates had to swing the shaping
 devices' gates fully inside one stage, and the shaping devices had to leave vpp above 250 mV at
-ss_bcs_hot with X near mid-supply. Only the delay stage and the two capacitors are sized by the
-commands above.
+ss_bcs_hot with X near mid-supply. Round 1 of the re-centring (Re-centring on the extracted layout)
+widened the shaping devices' fingers by 5 % for vpp on the extracted layout. Only the delay stage and
+the two capacitors are sized by the commands above.
 
 ## Differentiator
 
@@ -63,15 +64,19 @@ ohm, L = 1.5 nH and C = 0.4 pF it is 23.72 ohm at 4 GHz, against the hand value 
 form and an lcapy netlist agree exactly. C_o must sit between X and node N, with L_d and C_d both
 hanging from N. In series with the bondwire instead, the same parts give 13.97 ohm at 4 GHz (finding 1).
 
-The full network adds what the block really has: C_x, the drain capacitance of the four shaping
-devices, measured by an ngspice `.ac` run of the devices turned off at tt; the bondwire's series
-resistance of 0.4 ohm (the skin-effect value at 4 GHz of about 1.5 mm of 25 um gold wire); and the
-MIM bottom plates on N, taken as 4.86 % of C_o + C_d from the extraction of `cmim_co_cd`.
+The full network adds three parts that the block has. C_x is the drain capacitance of the four
+shaping devices, which the differentiator step measures in an ngspice `.ac` run at tt with the devices
+turned off (64.6 fF in the tables below). The bondwire's series resistance is taken as 0.4 ohm, the
+skin-effect value at 4 GHz of about 1.5 mm of 25 um gold wire. `tests/test_bondwire.py` computes
+0.375 ohm for 1.5 mm and holds the design value within 10 % of it. The MIM bottom plates are taken to put
+4.86 % of C_o + C_d from N to the substrate. An extraction of `cmim_co_cd` on commit d6ac259 (`signoff extract
+signoff/primitives.toml cmim_co_cd` and `python -m sg13cells.measure.mim_parasitics`, 2026-12-23)
+gives N 43.56 fF to the substrate, 4.85 % of the array's 897.4 fF.
 
 C_d is chosen for the spectral peak. An ideal 5th-derivative Gaussian current goes through the full
 network. For each C_d, sigma is set where the worse of two corners keeps the most margin to 3.1 and
 5.1 GHz: slow (sigma x 1.26, caps x 1.1) and fast (sigma x 0.80, caps x 0.9). These are the inverter
-delay ratios of ss at 125 C and ff at -40 C against tt; the stage of this design measures 1.25 and
+delay ratios of ss at 125 C and ff at -40 C against tt; the stage of this design measures 1.26 and
 0.81. The smallest C_d within 0.5 points of the best margin wins. A larger C_d moves the network's
 corner frequency down into the band, so the output peak follows sigma less and the gain at 4 GHz
 rises. At the paper's 0.4 pF the margin is 0.9 %, and at the chosen 8 units (0.80 pF) it is 5.7 %.
@@ -141,10 +146,11 @@ C_o study (C_d = 8 units):
 
 The 5th-derivative current's four main lobes sit at the roots of He6, 1.23 to 1.27 sigma apart. For
 the sigma of 101 ps that C_d calls for, that is about 126 ps a stage at tt, which is 1.6 times the tt
-FO4 delay. The chosen stage measures 146.7 ps on the schematic, which is slower than its layout (see
-Re-centring on the extracted layout). One FO4 a stage would put the peak near 6 GHz (finding 2). The stage is an inverter of
-minimum length, loaded by the next stage and one tap buffer, so no MIM load sets any delay and the cap
-corner leaves the delay alone (finding 3).
+FO4 delay. The chosen stage measures 146.7 ps at tt on the schematic (Chosen stage at each corner,
+below), which is slower than its layout (Re-centring on the extracted layout). One FO4 a stage would
+put the peak near 6 GHz (finding 2). The stage is an inverter of minimum length, loaded by the next
+stage and one tap buffer, so no MIM load sets any delay and the cap corner leaves the delay alone
+(finding 3).
 
 The sweep runs the whole block in the `pulse` testbench at tt for 39 stage sizes and reads the
 network's fpeak, not a stage delay. The first attempt aims tt at 3.976 GHz, the geometric centre of
@@ -296,18 +302,19 @@ Aimed on the schematic at 3.563 GHz, the band's centre (3.976 GHz) over the layo
 
 On the schematic the chosen stage gives fpeak from 2.916 GHz (ss_wcs_hot) to 4.329 GHz (ff_bcs_cold)
 and a least vpp of 206 mV at ss_bcs_hot, which would miss both rows. The schematic is aimed low on
-purpose: the extracted layout runs 11.6 % faster than its schematic, and on the extracted layout every
-corner meets every row (table below). Energy stays at 2.9 to 3.0 pJ a pulse on the schematic against
-4.7 pJ, and bw10 is at least 2.1 GHz. The held-clock current is largest at ff_bcs_hot, 1.38 uA with the
-clock low, against 2 uA.
+purpose. In round 1 the extracted layout's tt fpeak is 11.5 % above the schematic's, and on the
+extracted layout every corner meets every locked and own row (uwb_pg: the pulse generator, Results on
+the extracted layout). Energy stays at 2.9 to 3.0 pJ a pulse on the schematic against 4.7 pJ, and
+bw10 is at least 2.1 GHz. The held-clock current is largest at ff_bcs_hot, 1.38 uA with the clock low,
+against 2 uA.
 
 The spread of fpeak comes almost all from the MOS corners, as the table by cause shows. The MOS
 section alone moves fpeak to 0.844 and 1.169 times its tt value. Temperature takes 3.1 % off at 125 C
 and adds 1.7 % at -40 C. The MIM corner moves it by only 1.0 % and 1.1 %, because no delay depends on
 a MIM capacitor, and the larger C_d moves the network's peak only weakly. The supply is a stronger
 lever than temperature: at tt, 1.08 V and 1.32 V give 0.818 and 1.152 times the tt value. At the
-extreme corners the supply row (`fpeak_supply`, a stretch row) leaves the band, as `doc/uwb_pg.md`
-shows.
+extreme corners the supply row (`fpeak_supply`, a stretch row) leaves the band (uwb_pg: the pulse
+generator, Stretch rows).
 
 vpp is lowest at the slow corners for two reasons. The shaping devices carry less current, and the
 pulse is slower, so more of its spectrum falls where the network's gain still rises with frequency.
@@ -320,11 +327,13 @@ not the 0.3 uA that the 1 MHz energy row would need (finding 5). Reaching 0.3 uA
 four times less off-width in every part, which the gates cannot lose and still switch the shaping
 devices inside a stage. The stretch row `energy_at_1mhz` is expected to fail for this reason.
 
-The off-width column counts each device whose gate holds it off. For the inverters, the simulated
-leakage agrees with off-width times the off-current of 12.6 nA/um (nmos) and 11 nA/um (pmos) at ff and
-125 C within 25 % in sum (`tests/test_delay_sizing.py::test_inverter_leakage_against_off_width`). The
-parts' currents add up to the `hold` testbench's supply current within 1 %
-(`::test_leakage_by_part_against_the_hold_bench`).
+The off-width column counts each device whose gate holds it off. The hand estimate takes an
+off-current of 12.6 nA/um for the nmos and 11 nA/um for the pmos at ff and 125 C (`OFF_NA_PER_UM` of
+the delay sizing). `tests/test_delay_sizing.py::test_inverter_leakage_against_off_width` compares the
+inverters' simulated leakage, in sum, with off-width times these and allows 25 %. In a pytest run on
+commit d6ac259 (2026-12-23) the inverters leaked 0.474 uA against 0.494 uA with the clock low and
+0.420 uA against 0.456 uA with it high, 4 % and 8 % under the estimate. The parts' currents add up to
+the `hold` testbench's supply current within 1 % (`::test_leakage_by_part_against_the_hold_bench`).
 
 ## Re-centring on the extracted layout
 
@@ -344,21 +353,9 @@ margins. The ratio held to 0.1 %, so the aim landed where it was meant to. A sec
 the remaining imbalance, 0.7 points, is about one step of the sweep (0.6 to 0.8 % of fpeak), and the
 target is met. No trim is needed.
 
-Extracted layout of round 1 at each corner (`signoff run signoff/uwb_pg.toml` on fc8efbb, 2026-12-23,
-8 cores, from its `spec/values.csv`), beside the schematic table above:
-
-| corner | fpeak (GHz) | vpp (mV) | bw10 (MHz) | energy (pJ) | X drift (mV) | held low / high (uA) |
-|---|---|---|---|---|---|---|
-| tt | 4.014 | 499 | 2852 | 2.38 | 0.16 | 0.008 / 0.007 |
-| ss_wcs_hot | 3.282 | 292 | 2407 | 2.43 | 1.31 | 0.048 / 0.051 |
-| ss_bcs_hot | 3.354 | 259 | 2418 | 2.42 | 0.68 | 0.048 / 0.051 |
-| ff_bcs_cold | 4.764 | 708 | 3367 | 2.27 | 0.01 | 0.008 / 0.006 |
-| ff_bcs_hot | 4.567 | 607 | 3217 | 2.40 | 0.02 | 1.374 / 1.356 |
-| sf | 4.009 | 530 | 2858 | 2.45 | 0.17 | 0.010 / 0.010 |
-| fs | 4.002 | 464 | 2831 | 2.31 | 0.38 | 0.010 / 0.008 |
-
-The 40 mismatch samples of the same run give fpeak 3.878 to 4.144 GHz, mean 3.993 GHz and sigma / mean
-0.0147.
+The extracted layout of round 1 at each corner and over its 40 mismatch samples, from `signoff run
+signoff/uwb_pg.toml` on fc8efbb, is given in uwb_pg: the pulse generator, Results on the extracted
+layout.
 
 ## Trim
 
@@ -368,8 +365,9 @@ at the fast end, against the design's own 3 %. The corners spread fpeak by a rat
 would widen it. A factory trim would add trim pins, switched loads on every tap with their own leakage,
 and a calibration step, for no corner that needs it.
 
-Mismatch still takes part of the margin. Three sigma at 1.47 % on top of either extreme corner lands
-at 4.764 x 1.044 = 4.97 GHz and 3.282 x 0.956 = 3.14 GHz, both inside the band. The corner rows are
+Mismatch still takes part of the margin. The 40 samples of that run at tt give fpeak a sigma of
+1.47 % of its mean. Three sigma on top of either extreme corner lands at 4.764 x 1.044 = 4.97 GHz and
+3.282 x 0.956 = 3.14 GHz, both inside the band. The corner rows are
 judged without mismatch, so this is a yield estimate rather than a row.
 
 ## Limits of this study
@@ -377,12 +375,12 @@ judged without mismatch, so this is a yield estimate rather than a row.
 These figures are from the schematic netlist, which has no wiring, and whose devices keep the kit's
 default `pre_layout=1`, an allowance for the capacitance at the gate's edges. signoff's extracted
 netlist sets `pre_layout=0` and adds the extracted wiring, which is less than the allowance, so the
-schematic is 11.6 % slower than the extracted layout (`doc/uwb_pg.md`, Schematic against layout, with
-the risk this leaves). The `pulse` testbench settles for 5 periods before it records 2. On the
-extracted layout `make settling` asks 7 for its own 1 mV bound, which the testbenches miss
-(`doc/uwb_pg.md`, Settling of X). The figures of the extracted layout moved by at most 0.2 % between
-5 and 16 periods.
+extracted layout's tt fpeak is 11.5 % above the schematic's in round 1 (uwb_pg: the pulse generator,
+Schematic against layout, with the risk this leaves). The `pulse` testbench settles for 5 periods
+before it records 2. On the extracted layout `make settling` asks 7 for its own 1 mV bound, which the
+testbenches miss, and the printed figures of `pulse_short` moved by at most 0.2 % between 5 and 16
+periods (uwb_pg: the pulse generator, Settling of X).
 The sweep's own mismatch samples draw the MOS deviations only, while signoff's 40 samples also draw
 the MIM's. C_x is a single small-signal value at tt with the devices off. The FCC margin, the in-band
-energy share and the figures of the `pulse_short`, `prr` and `energy16` testbenches are not measured
-here; `doc/uwb_pg.md` gives those that signoff runs.
+energy share and the figures of the `pulse_short` and `energy16` testbenches are not measured here.
+uwb_pg: the pulse generator gives those that signoff runs, and the `prr` testbench is not built.
