@@ -26,12 +26,9 @@ venv: $(PY)
 gds: $(PY)
 	$(STAGE) gds $(SHELL) -c '$(PY) -m sg13cells build --out build && $(PY) -m sg13cells.blocks.uwb_pg --gds build/gds/uwb_pg.gds --netlist build/blocks/uwb_pg.spice'
 
-# A PNG of each built cell with the kit's layer view (build/png), for looking at the cells; uwb_pg's is copied
-# into doc/uwb_pg_layout.png for the block's doc.
+# A PNG of each built cell with the kit's layer view and a scale bar, at the cell's aspect ratio (build/png)
 png: gds
-	mkdir -p build/png
-	for g in build/gds/*.gds; do c=$$(basename $$g .gds); klayout -zz -r scripts/png.py -rd gds=$$g -rd png=build/png/$$c.png || exit 1; done
-	cp build/png/uwb_pg.png doc/uwb_pg_layout.png
+	$(PY) scripts/png.py build/gds/*.gds --out build/png
 
 # The library's own guard-ring continuity check on every ringed showcase cell and on uwb_pg.
 ring-check: gds
