@@ -9,7 +9,7 @@ STAGE := scripts/stage
 
 RING_CELLS := uwb_pg nmos_ptap_ring pmos_ntap_ring inv_2l_ptap_ring pair_id_w1_nf4 pair_id_w2_nf8 pair_cc_w1_nf4 pair_cc_w2_nf8 pair_id_pmos_w1_nf4 pair_cc_pmos_w1_nf4 mirror_nmos_x1 mirror_pmos_x1x2
 
-.PHONY: all venv gds png ring-check signoff test pytest clean netlist sizing settling crossings mc400 extract wires stage-faults pre-layout
+.PHONY: all venv gds png doc-png ring-check signoff test pytest clean netlist sizing settling crossings mc400 extract wires stage-faults pre-layout
 
 all: gds signoff
 
@@ -29,6 +29,13 @@ gds: $(PY)
 # A PNG of each built cell with the kit's layer view and a scale bar, at the cell's aspect ratio (build/png)
 png: gds
 	$(PY) scripts/png.py build/gds/*.gds --out build/png
+
+# uwb_pg's picture for its doc with its parts labelled (doc/uwb_pg_layout.png), and the hash of the layout it
+# shows (doc/uwb_pg_layout.sha256), which pytest holds against the layout the sources draw
+DOC_PNG_RUN = make doc-png on the sources of $(shell git describe --always --dirty), $(shell date -u +%F)
+doc-png: gds
+	$(PY) scripts/doc_png.py build/gds/uwb_pg.gds --png doc/uwb_pg_layout.png --hash doc/uwb_pg_layout.sha256 \
+		--run "$(DOC_PNG_RUN)"
 
 # The library's own guard-ring continuity check on every ringed showcase cell and on uwb_pg.
 ring-check: gds
