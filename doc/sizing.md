@@ -158,7 +158,7 @@ the band, divided by the layout's ratio (the extracted tt fpeak over the schemat
 extracted run), 1.116 in round 1. Each further attempt runs all seven corners and re-aims tt so that the geometric mean of the
 lowest and highest corner lands on that centre. It stops when an aim picks a stage already tried, and
 keeps the attempt with the most margin. On the half-period window fpeak rises smoothly with the
-pmos width, by 0.45 to 0.9 % for each step of 25 to 30 nm. The whole-period window of the earlier run made it
+pmos width, by 0.50 to 0.94 % for each step of 25 to 30 nm. The whole-period window of the earlier run made it
 jump by up to 3 % between neighbours (finding 20). In round 1 the second attempt picked the stage
 the third would have picked, so two attempts ran and the second won.
 
