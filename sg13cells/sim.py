@@ -46,7 +46,10 @@ def run_folder(folder: Path) -> Path:
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(kit_file(SPICEINIT), folder / ".spiceinit")
+
+    # hold ngspice to one thread here, because OMP_NUM_THREADS alone still leaves it two
+    init = kit_file(SPICEINIT).read_text()
+    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
     return folder
 
 

@@ -38,3 +38,13 @@ def test_a_failing_simulation_fails(runner, tmp_path):
     print(f"{runner.__name__} on a broken deck")
     with pytest.raises(RuntimeError, match="failed"):
         runner(BROKEN, tmp_path / "run")
+
+
+def test_a_run_folder_holds_ngspice_to_one_thread(tmp_path):
+    print("run folder: ngspice's thread count")
+    deck = "thread count\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho threads $num_threads\n.endc\n.end\n"
+    log = sim.run_ngspice(deck, tmp_path / "run")
+    assert "threads 1" in log.read_text()
+    init = (tmp_path / "run" / ".spiceinit").read_text()
+    assert init.rstrip().endswith("set num_threads=1")
+    assert "osdi" in init
