@@ -44,8 +44,10 @@ nor2, delay_chain, mos, ring and cmim_array cells and routes them in klayout.db.
 
 ![uwb_pg layout](uwb_pg_layout.png)
 
-The block is 182.0 x 60.7 um, 11046 um2, signoff's `uwb_pg.area_um2`. The MIM array takes about two
-thirds of it. The signal runs from left to right:
+The block is 182.0 x 60.7 um. signoff's `uwb_pg.area_um2` reads 11046 um2 (the 2-core `.ci/run` of
+commit c35f99d), and the MIM array's instance in that run's GDS (122.8 x 57.7 um) takes 64 % of it. The
+picture above comes from `make doc-png`, and `doc/uwb_pg_layout.sha256` holds the hash of the layout it
+shows. The signal runs from left to right:
 
 | part | cells | placement |
 |---|---|---|
