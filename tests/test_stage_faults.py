@@ -202,7 +202,8 @@ def test_failed_text_names_each_row_and_corner():
 
 def test_the_report_lists_each_stage():
     met = outcome(tt=(499.0, 4.014), ss_bcs_hot=(259.1, 3.354))
-    slow = faults.Outcome(faults.Stage(3, "t2 to t3", "t2_t3"), outcome(tt=(480.0, 3.9), ss_wcs_hot=(253.8, 2.57)).figures)
+    figures = outcome(tt=(480.0, 3.9), ss_wcs_hot=(253.8, 2.57)).figures
+    slow = faults.Outcome(faults.Stage(3, "t2 to t3", "t2_t3"), figures)
     text = faults.report([met, slow], judged(), "a run")
     print(text)
     assert "| none | 3.354 to 4.014 | 259.1 (ss_bcs_hot) | none |" in text

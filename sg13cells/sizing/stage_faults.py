@@ -173,8 +173,8 @@ def report(outcomes: list[Outcome], judged: list[Row], run: str) -> str:
     vpp, fpeak = runs.row_named(judged, VPP), runs.row_named(judged, FPEAK)
     corners = list(outcomes[0].figures)
     limits = ", ".join(f"{row.name} {row.limit}" for row in judged)
-    lines = [f"{BENCH} at the {len(corners)} corners on each copy's extracted layout ({run}). Every copy's "
-             f"layout passed {' and '.join(CHECKS)} first. Rows judged: {limits}.", "",
+    lines = [f"The `{BENCH}` testbench at the {len(corners)} corners on each copy's extracted layout ({run}). "
+             f"Every copy's layout passed {' and '.join(CHECKS)} first. Rows judged: {limits}.", "",
              f"| stage doubled | fpeak ({fpeak.unit}) | least vpp ({vpp.unit}) | rows that fail |",
              "|---|---|---|---|"]
     for outcome in outcomes:
