@@ -185,8 +185,8 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
      - medium
      - The planted fault doubles the t2 to t3 stage; the block's doc names the faults no row catches.
      - ``[[fault]] delay_stage_double_l`` in ``signoff/uwb_pg.toml``; ``doc/uwb_pg.md``, Planted faults:
-       each stage doubled in turn on the extracted layout, and the stages before t0 and after t4 escape
-       every row of the ``pulse`` testbench
+       each stage doubled in turn on the extracted layout by ``make stage-faults``, and the stages before
+       t0 and after t4 escape every row of the ``pulse`` testbench
    * - 22
      - A ``[[goal]]`` bounds only figures of the run as a whole, so goals on ``pulse.fall_ratio`` can't
        run and one number can't hold every corner and sample.
@@ -291,9 +291,9 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
      - high
      - Every binding row on both netlists, the second in its own configuration; a static delay trim with
        one stored code per netlist, calibrated at tt and 27 C.
-     - the ``pre_layout`` runs of ``doc/uwb_pg.md``, Schematic against layout; open: issue 23 (``make
-       allowance``, ``signoff/uwb_pg_allowance.toml``, the trim); pending ``uwb_pg_allowance:*`` and
-       ``brief:trim:uwb_pg``
+     - ``make pre-layout`` and ``make allowance-probes`` (``doc/uwb_pg.md``, Schematic against layout)
+       measure it; open: issue 23 (``make allowance``, ``signoff/uwb_pg_allowance.toml``, the trim);
+       pending ``uwb_pg_allowance:*`` and ``brief:trim:uwb_pg``
    * - 37
      - On the kit's own inv_1, inv_4 and nand2_1 the extraction at pre_layout=0 is 4.9 % slower than
        the typical Liberty at the lightest load and the one at pre_layout=1 13.7 % slower, so neither

@@ -143,10 +143,10 @@ Two planted faults under `tests/cases/faults/` check that signoff's run catches 
 patch says in its first lines that it is a deliberate test bug, and signoff applies it to a copy of the
 project and rebuilds with `make gds`.
 
-| fault | patch changes | must fail | result (run on fc8efbb) |
+| fault | patch changes | must fail | result (2-core `.ci/run` of c35f99d) |
 |---|---|---|---|
-| `open_cd` | the OUT strap starts 4 um clear of C_d's bus, in the layout code only | lvs | caught |
-| `delay_stage_double_l` | the fourth inverter of the delay line, the lobe stage between t2 and t3, at twice its length, in layout and netlist | spec:fpeak | caught, 2.570 GHz at ss_wcs_hot |
+| `open_cd` | the OUT strap starts 4 um clear of C_d's bus, in the layout code only | lvs | caught, OUT lacks one C_d top plate |
+| `delay_stage_double_l` | the fourth inverter of the delay line, the lobe stage between t2 and t3, at twice its length, in layout and netlist | spec:fpeak | caught, 2.567 GHz at ss_wcs_hot |
 
 signoff's schematic for `uwb_pg` is the netlist that `make gds` writes beside the layout
 (`build/blocks/uwb_pg.spice`), and `[[rebuilt]]` holds it equal to `netlists/uwb_pg.spice`. A fault in
