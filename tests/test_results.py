@@ -1,5 +1,6 @@
 """Results of a sign-off run"""
 
+import csv
 import hashlib
 import json
 import shutil
@@ -18,8 +19,15 @@ RUN_LINE = "a test case, signoff 1.6c"
 
 @pytest.fixture
 def run(tmp_path):
+    """The case laid out as signoff run leaves it, with a post.log for each sample (logs are not committed)."""
     folder = tmp_path / "uwb_pg"
     shutil.copytree(CASE / "run", folder)
+    with (CASE / "figures.csv").open(newline="") as handle:
+        for row in csv.DictReader(handle):
+            sample = folder / "spec" / "pulse_short" / f"tt_sample_{row.pop('sample')}"
+            sample.mkdir(parents=True)
+            (sample / "post.log").write_text("pulse: pulse_short.raw: 1 periods of 10 ns\n"
+                                             + "".join(f"{name} = {value}\n" for name, value in row.items()))
     return folder
 
 
