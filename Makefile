@@ -94,6 +94,14 @@ extract: gds
 wires: extract
 	$(PY) -m sg13cells.measure.wires build/extracted/uwb_pg.spice
 
+# The corner table and figures of the last `signoff run signoff/uwb_pg.toml` (make signoff), read from
+# build/signoff/uwb_pg, into doc/uwb_pg.md (Results on the extracted layout). It runs nothing itself, so
+# the run line takes its date from the run's report.json.
+RESULTS_RUN = signoff run signoff/uwb_pg.toml on the sources of $(shell git describe --always --dirty), $(shell date -u -r build/signoff/uwb_pg/report.json +%F 2>/dev/null), $(shell signoff --version)
+.PHONY: results
+results: $(PY)
+	$(PY) -m sg13cells.measure.results build/signoff/uwb_pg --doc doc/uwb_pg.md --run "$(RESULTS_RUN)"
+
 # The kit's pre_layout allowance on one device, one delay stage into the one- and four-finger tap buffers, the
 # schematic at tt with each buffer and with the layout's gate junctions, and the extracted gate capacitance,
 # into doc/uwb_pg.md (Schematic against layout). 5 ngspice runs, WORKERS of the 3 block runs at a time.
