@@ -372,3 +372,9 @@ def test_verdict_names_failed_checks():
     print(text)
     assert text == ("The verdict was SIGNOFF FAIL: drc passed, and lvs and faults failed. "
                     "Nothing was judged by lock (no lock).")
+
+
+def test_command_takes_the_rows_of_the_sources_named(run, tmp_path):
+    done = run_script(run, "--run", RUN_LINE, "--sources", tmp_path)
+    assert done.returncode == 1 and f"{tmp_path}/signoff/uwb_pg.limits.toml: no such file" in done.stderr, \
+        done.stderr

@@ -510,11 +510,15 @@ def main(argv=None) -> int:
     parser.add_argument("--doc", type=Path, help="put the part between this command's markers in a document")
     parser.add_argument("--run", default="", help="the run's name for the document: what ran, on which "
                                                   "sources, its date and signoff's version")
-    parser.add_argument("--limits", type=Path, default=LIMITS, help="the locked specification")
-    parser.add_argument("--config", type=Path, default=CONFIG, help="the sign-off configuration and its own rows")
     parser.add_argument("--sources", type=Path, default=ROOT, help="the sources the run line names; the run's "
                                                                    "committed inputs must equal them")
+    parser.add_argument("--limits", type=Path, help="the locked specification (default: the sources' own)")
+    parser.add_argument("--config", type=Path, help="the sign-off configuration (default: the sources' own)")
     args = parser.parse_args(argv)
+
+    # judge the run by the rows of the sources it ran on
+    args.limits = args.limits or args.sources / LIMITS.relative_to(ROOT)
+    args.config = args.config or args.sources / CONFIG.relative_to(ROOT)
 
     # read the run and tie it to the sources and the version named
     try:
