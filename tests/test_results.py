@@ -14,7 +14,7 @@ from .raw_cases import ROOT
 
 CASE = ROOT / "tests" / "cases" / "results"
 PATHS = (CASE / "uwb_pg.limits.toml", CASE / "uwb_pg.toml")
-RUN_LINE = "a test case, signoff 1.6c"
+RUN_LINE = "a test case of signoff run, signoff 1.6c"
 
 
 @pytest.fixture
@@ -76,7 +76,7 @@ def test_case_gives_every_part(run):
     assert "The verdict was SIGNOFF PASS: drc, lvs, pex, spec, rebuilt and faults passed." in text
     assert "Nothing was judged by lock (there is no ../shared/lock, so nothing was compared)" in text
     assert "`open_cd` and `delay_stage_double_l` were caught" in text
-    assert f"({RUN_LINE})" in text
+    assert text.startswith(f"The figures of {RUN_LINE}, read from")
 
 
 def test_held_current_column_is_high_then_low(run):
@@ -330,7 +330,7 @@ def test_command_on_the_case(run, tmp_path):
     assert done.returncode == 0, done.stderr
     text = doc.read_text()
     assert text.startswith("# doc\n\nbefore\n\n") and text.endswith("\n\nafter\n")
-    assert f"({RUN_LINE})" in text and "| tt | 499.2 | 4.014 |" in text
+    assert RUN_LINE in text and "| tt | 499.2 | 4.014 |" in text
 
 
 @pytest.mark.parametrize("options, message", [

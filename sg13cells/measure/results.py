@@ -491,7 +491,7 @@ def verdict_text(report: dict) -> str:
 def doc_part(results: Results, run: str) -> str:
     fpeak = results.samples.spreads["fpeak_ghz"]
     return "\n".join([
-        f"The figures of `signoff run signoff/uwb_pg.toml` ({run}), read from its `spec/values.csv` and "
+        f"The figures of {run}, read from its `spec/values.csv` and "
         f"`report.json`, all on signoff's `{listing(results.netlists)}` netlist. {verdict_text(results.report)}", "",
         corner_table(results),
         "Each row's worst corner or sample, with its margin in percent of the limit:", "",
@@ -508,7 +508,7 @@ def main(argv=None) -> int:
                                                                "folder of signoff run signoff/uwb_pg.toml")
     parser.add_argument("folder", type=Path, help="the run folder (build/signoff/uwb_pg)")
     parser.add_argument("--doc", type=Path, help="put the part between this command's markers in a document")
-    parser.add_argument("--run", default="", help="the run's name for the document: what ran, on which "
+    parser.add_argument("--run", default="", help="the run for the document: the signoff command, its "
                                                   "sources, its date and signoff's version")
     parser.add_argument("--sources", type=Path, default=ROOT, help="the sources the run line names; the run's "
                                                                    "committed inputs must equal them")
