@@ -9,7 +9,8 @@ STAGE := scripts/stage
 
 RING_CELLS := uwb_pg nmos_ptap_ring pmos_ntap_ring inv_2l_ptap_ring pair_id_w1_nf4 pair_id_w2_nf8 pair_cc_w1_nf4 pair_cc_w2_nf8 pair_id_pmos_w1_nf4 pair_cc_pmos_w1_nf4 mirror_nmos_x1 mirror_pmos_x1x2
 
-.PHONY: all venv gds png doc-png ring-check signoff test pytest clean netlist sizing settling crossings mc400 extract wires stage-faults pre-layout
+.PHONY: all venv gds png doc-png ring-check signoff test pytest clean netlist sizing settling crossings mc400 extract wires
+.PHONY: results allowance-probes step-trials stage-faults pre-layout
 
 all: gds signoff
 
@@ -98,7 +99,6 @@ wires: extract
 # build/signoff/uwb_pg, into doc/uwb_pg.md (Results on the extracted layout). It runs nothing itself, so
 # the run line takes its date from the run's report.json.
 RESULTS_RUN = signoff run signoff/uwb_pg.toml on the sources of $(shell git describe --always --dirty), $(shell date -u -r build/signoff/uwb_pg/report.json +%F 2>/dev/null), $(shell signoff --version)
-.PHONY: results
 results: $(PY)
 	$(PY) -m sg13cells.measure.results build/signoff/uwb_pg --doc doc/uwb_pg.md --run "$(RESULTS_RUN)"
 
@@ -114,7 +114,6 @@ allowance-probes: gds
 # STEP_NOTE says what else ran on the machine.
 STEP_CORE ?= 3
 STEP_NOTE ?=
-.PHONY: step-trials
 step-trials: gds
 	$(PY) -m sg13cells.sizing.steps --core $(STEP_CORE) --note "$(STEP_NOTE)" --doc README.md
 

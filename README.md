@@ -80,6 +80,7 @@ both.
 | `make extract` | `uwb_pg` extracted with wire resistance by `signoff extract` into `build/extracted/uwb_pg.spice` |
 | `make wires` | `uwb_pg` extracted with wire resistance by `signoff extract`, then the wire resistance of X, OUT and LD (`python -m sg13cells.measure.wires`) |
 | `make mc400` | `pulse_short` over 400 fixed-seed mismatch samples at tt on the extracted layout through `signoff sim`, then the spread of fpeak, vpp, x_drift and fall_ratio and the histogram `doc/mc400_fpeak.png` into `doc/uwb_pg.md` (`python -m sg13cells.measure.mc`; 414 ngspice runs, not part of CI) |
+| `make results` | the corner table, each row's worst corner and margin, the 40 samples and the stretch rows of the last `signoff run signoff/uwb_pg.toml`, read from `build/signoff/uwb_pg`, into `doc/uwb_pg.md` (`python -m sg13cells.measure.results`; it runs nothing itself) |
 | `make stage-faults` | each stage of the delay line at twice its length in turn, by the planted fault's patch with its index moved, in copies of the sources: drc and lvs of each copy, then `pulse` at the 7 corners on its extracted layout, judged against the locked rows, into `doc/uwb_pg.md` (`python -m sg13cells.sizing.stage_faults`; 7 copies of 7 ngspice runs, not part of CI) |
 | `make pre-layout` | the `pulse` decks that `signoff sim` writes for the schematic at tt and the extracted layout at tt and ss_wcs_hot, rerun with every device's `pre_layout` at 0 and at 1, into `doc/uwb_pg.md` (`python -m sg13cells.sizing.pre_layout`) |
 | `make allowance-probes` | the kit's `pre_layout` allowance on one device, one delay stage into each tap buffer, the schematic with each buffer and with the layout's junction areas, and the extracted gate capacitance, into `doc/uwb_pg.md` (`python -m sg13cells.sizing.allowance`) |
@@ -144,7 +145,7 @@ whole `signoff sim` commands took 39.6 s and 8.9 s, 4.45 times.
 | `sg13cells/primitives/` | one generator a file: inverter, nand2, nor2, mos, ptap_ring, ntap_ring, delay_chain, pair_interdigitated, pair_common_centroid, mirror, cmim_array; `matched.py` draws the pairs' and mirrors' shared row |
 | `sg13cells/export/` | GDS through klayout.db, `.subckt` text from intended connectivity |
 | `sg13cells/checks/` | `ring.py`, the guard-ring continuity check; `psd_gap.py`, the kit's DRC on a substrate ring with gaps cut in its pSD |
-| `sg13cells/measure/` | the post scripts of the benches in `benches/`: `chain`, `pair` (for `pair_id` and `pair_cc`), `mirror`, `caps`, and `pulse`, `hold` and `energy` for the `uwb_pg` testbenches; `vectors.py` reads the raw files; `mc.py` reads the figures of a mismatch run of `signoff sim`; `wires.py` the wire resistance of a net on an extracted netlist; `mim_parasitics.py` the parasitic capacitance of an extracted MIM array |
+| `sg13cells/measure/` | the post scripts of the benches in `benches/`: `chain`, `pair` (for `pair_id` and `pair_cc`), `mirror`, `caps`, and `pulse`, `hold` and `energy` for the `uwb_pg` testbenches; `vectors.py` reads the raw files; `mc.py` reads the figures of a mismatch run of `signoff sim`; `results.py` the corner table of a sign-off run; `wires.py` the wire resistance of a net on an extracted netlist; `mim_parasitics.py` the parasitic capacitance of an extracted MIM array |
 | `sg13cells/sim.py` | corner headers, run folders and ngspice runs for the project's own simulations |
 | `sg13cells/design.py` | the reader, checker and writer of `designs/*.toml`, which `blocks/` and `sizing/` both read |
 | `sg13cells/sizing/` | `differentiator.py` (equation (1) in sympy and lcapy, C_d and C_o), `delay.py` (stage sweeps through spicelib, corners, leakage), `settling.py` (X's settling count), `crossings.py` (the shortest testbench at the crossings of the corners), `stage_faults.py` and `pre_layout.py` (the doubled-stage and `pre_layout` studies, with `signoff_runs.py` reading signoff's run folders), `allowance.py` (the device-level allowance probes), `steps.py` (the time-step trials) |
