@@ -106,6 +106,10 @@ ae48a7f, e72b205 and d6227ee).
 | `make settling` (its two `signoff sim` runs) | 6, beside a 2-core CI run | 15 min 6 s | | commit ae48a7f |
 | `make crossings` | 6 | 48.9 s | | commit 5c4574b |
 | `make mc400` | 8, shared | 29 min 13 s | | commit 430eca5 |
+| `make stage-faults WORKERS=4` | 4, shared | 10 min 8 s | | commit 70ee1e0 |
+| `make pre-layout WORKERS=4` | 4, shared | 2 min 1 s | | commit 70ee1e0 |
+| `make allowance-probes WORKERS=2` | 2, shared | about 45 s | | commit a54e87e |
+| `make step-trials` | 1, shared | 2 min 43 s | | commit c0b8982 |
 
 Inside `signoff run signoff/uwb_pg.toml` of that run, its `report.json` gives drc 11.6 s, lvs 1.0 s,
 pex 4.9 s, spec 1106.4 s (18 min 26 s) and faults 242.1 s (4 min 2 s). The testbenches keep 5 settling periods, because with 7 the uwb_pg stage went past its
