@@ -84,8 +84,9 @@ gate bar.
 
 ### Current paths
 
-A lobe draws up to about 15 mA peak (the C_o study). SG13G2 Process Specification, section 2.15
-(Maximum Current Densities, 11 years at 105 C) allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5
+The shaping current runs to 14.5 mA peak to peak at the chosen C_o (`doc/sizing.md`, C_o study,
+written by `make sizing`). SG13G2 Process Specification, section 2.15 (Maximum Current Densities,
+11 years at 105 C) allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5
 wider than 0.3 um, 15 mA/um on TopMetal1, 0.4 mA for each Via1 to Via4, 1.4 mA for each TopVia1 and
 10 mA for each TopVia2. The supply straps are sized for 15 mA against these DC figures:
 
