@@ -95,12 +95,12 @@ ae48a7f, e72b205 and d6227ee).
 
 | step | cores | wall time | budget | run |
 |---|---|---|---|---|
-| `.ci/run`, clean clone, empty HOME | 2 | 26 min 1 s | 55 min | commit c35f99d |
-| install (apt check, venv from PyPI) | 2 | 27.8 s | 2 min | the same run |
-| pytest | 2 | 1 min 59 s | 4 min | the same run |
-| `make gds` and `make ring-check` | 2 | 4.0 s | 1 min | the same run |
-| `signoff run signoff/primitives.toml` | 2 | 1 min 2 s | 3 min | the same run |
-| `signoff run signoff/uwb_pg.toml` with its faults | 2 | 22 min 29 s | 24 min | the same run |
+| `.ci/run`, clean clone, empty HOME | 2 | 23 min 19 s | 55 min | commit 94bc2b2 |
+| install (apt check, venv from PyPI) | 2 | 29.6 s | 2 min | the same run |
+| pytest, 1306 tests and 3 expected failures | 2 | 2 min 21 s | 4 min | the same run |
+| `make gds` and `make ring-check` | 2 | 3.8 s | 1 min | the same run |
+| `signoff run signoff/primitives.toml` | 2 | 52 s | 3 min | the same run |
+| `signoff run signoff/uwb_pg.toml` with its faults | 2 | 19 min 33 s | 24 min | the same run |
 | the same with 7 settling periods in the testbenches | 2 | 32 min 5 s | 30 min then, missed | commit e72b205 |
 | `make sizing` | 4, shared | 7 min 19 s | | commit 7c86604 |
 | `make settling` (its two `signoff sim` runs) | 6, beside a 2-core CI run | 15 min 6 s | | commit ae48a7f |
@@ -111,8 +111,9 @@ ae48a7f, e72b205 and d6227ee).
 | `make allowance-probes WORKERS=2` | 2, shared | about 45 s | | commit a54e87e |
 | `make step-trials` | 1, shared | 2 min 43 s | | commit c0b8982 |
 
-Inside `signoff run signoff/uwb_pg.toml` of that run, its `report.json` gives drc 11.6 s, lvs 1.0 s,
-pex 4.9 s, spec 1106.4 s (18 min 26 s) and faults 242.1 s (4 min 2 s). The testbenches keep 5 settling periods, because with 7 the uwb_pg stage went past its
+Inside `signoff run signoff/uwb_pg.toml` of that run, its `report.json` gives drc 7.9 s, lvs 0.8 s,
+pex 3.3 s, spec 946.2 s (15 min 46 s) and faults 226.1 s (3 min 46 s). The 2-core run of commit
+c35f99d, with other jobs on the other cores, took 22 min 29 s for this stage and 26 min 1 s in all. The testbenches keep 5 settling periods, because with 7 the uwb_pg stage went past its
 budget (`doc/uwb_pg.md`, Settling of X).
 
 `make step-trials` times the tt `pulse` run on one core, extracted against schematic, and tries the
