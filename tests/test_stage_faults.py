@@ -214,3 +214,15 @@ def test_the_report_lists_each_stage():
 def test_collect_without_a_run_fails(tmp_path, capsys):
     assert faults.main(["--collect", "--out", str(tmp_path)]) == 1
     assert "no run to collect" in capsys.readouterr().err
+
+
+def test_a_tool_answer_is_its_stripped_output(tmp_path):
+    print("answer: a tool that prints")
+    assert runs.answer("echo", "  signoff 1.6c  ", root=tmp_path) == "signoff 1.6c"
+
+
+@pytest.mark.parametrize("words", [("false",), ("true",), ("no-such-tool-here",)])
+def test_a_tool_that_fails_or_says_nothing_fails(words, tmp_path):
+    print(f"answer: {words[0]}")
+    with pytest.raises(RunError, match=words[0]):
+        runs.answer(*words, root=tmp_path)

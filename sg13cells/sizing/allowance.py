@@ -22,6 +22,7 @@ from ..measure.vectors import VectorError, read as read_vectors
 from ..measure.wires import is_piece, logical_lines, split_element, value_of
 from ..primitives import inverter, nand2, nor2
 from . import delay
+from . import signoff_runs as runs
 
 ROOT = design_file.ROOT
 COMMAND = "python -m sg13cells.sizing.allowance"
@@ -450,12 +451,8 @@ def run_block(design: dict, extracted: Extracted, corner: delay.Corner, workers:
 
 def run_name(argv: list[str]) -> str:
     """The command, sources, date and signoff version of this run; a tool that cannot answer fails."""
-    answers = []
-    for command in (["git", "describe", "--always", "--dirty"], ["signoff", "--version"]):
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        if done.returncode or not done.stdout.strip():
-            raise AllowanceError(f"{' '.join(command)} failed (exit {done.returncode}): {done.stderr.strip()}")
-        answers.append(done.stdout.strip().splitlines()[-1])
+    answers = [runs.answer("git", "describe", "--always", "--dirty", root=ROOT),
+               runs.answer("signoff", "--version", root=ROOT)]
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
     return f"`{' '.join([COMMAND] + argv)}` on the sources of {answers[0]}, {date}, {answers[1]}"
 
@@ -559,7 +556,7 @@ def main(argv=None) -> int:
             RESULTS.write_text(json.dumps(results, indent=1) + "\n")
             print(f"wrote {RESULTS}", flush=True)
         text = report(results)
-    except (AllowanceError, delay.SizingError, RuntimeError, OSError, KeyError, ValueError) as error:
+    except (AllowanceError, runs.RunError, delay.SizingError, RuntimeError, OSError, KeyError, ValueError) as error:
         print(f"allowance: {error}", file=sys.stderr)
         return 1
     print(text)

@@ -133,19 +133,22 @@ def run(command: list, cwd: Path, log: Path, env: dict | None = None, ok=(0,)) -
     return done.stdout
 
 
+def answer(*words, root: Path = ROOT) -> str:
+    """What a tool prints to stdout, stripped; a tool that cannot run, fails or prints nothing fails."""
+    try:
+        done = subprocess.run(words, cwd=root, capture_output=True, text=True)
+    except OSError as error:
+        raise RunError(f"{words[0]} cannot run: {error}") from error
+    if done.returncode or not done.stdout.strip():
+        raise RunError(f"{' '.join(words)} failed (exit {done.returncode}): {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
 def run_line(command: str, root: Path = ROOT) -> str:
     """The command, the sources it ran on (git describe), today's date and the signoff version."""
-    def output(*words) -> str:
-        try:
-            done = subprocess.run(words, cwd=root, capture_output=True, text=True)
-        except OSError as error:
-            raise RunError(f"{words[0]} cannot run: {error}") from error
-        if done.returncode or not done.stdout.strip():
-            raise RunError(f"{' '.join(words)} failed: {done.stderr.strip()}")
-        return done.stdout.strip()
-
-    return (f"{command} on the sources of {output('git', 'describe', '--always', '--dirty')}, "
-            f"{datetime.datetime.now(datetime.timezone.utc).date().isoformat()}, {output('signoff', '--version')}")
+    return (f"{command} on the sources of {answer('git', 'describe', '--always', '--dirty', root=root)}, "
+            f"{datetime.datetime.now(datetime.timezone.utc).date().isoformat()}, "
+            f"{answer('signoff', '--version', root=root)}")
 
 
 def environment(root: Path) -> dict:

@@ -16,6 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import design as design_file
+from . import signoff_runs as runs
 
 ROOT = design_file.ROOT
 CONFIG = ROOT / "signoff" / "uwb_pg.toml"
@@ -236,20 +237,6 @@ def trial(name: str, deck: str, sim: Sim, solver: str, core: int | None, argumen
     return Trial(name, seconds, figures)
 
 
-def git_describe() -> str:
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode or not done.stdout.strip():
-        raise StepError(f"git describe failed: {done.stderr.strip()}")
-    return done.stdout.strip()
-
-
-def signoff_version() -> str:
-    done = subprocess.run(["signoff", "--version"], capture_output=True, text=True)
-    if done.returncode or not done.stdout.strip():
-        raise StepError(f"signoff --version failed: {done.stderr.strip()}")
-    return done.stdout.strip()
-
-
 def change(value: float, reference: float) -> str:
     return f"{100 * (value / reference - 1):+.2f}"
 
@@ -301,7 +288,8 @@ def main(argv=None) -> int:
         cores = f"pinned to core {args.core} of {os.cpu_count()} (`taskset -c {args.core}`)" \
             if args.core is not None else f"on any of the {os.cpu_count()} cores"
         load = os.getloadavg()[0]
-        sources, version = git_describe(), signoff_version()
+        sources = runs.answer("git", "describe", "--always", "--dirty", root=ROOT)
+        version = runs.answer("signoff", "--version", root=ROOT)
         today = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
         arguments = post_arguments()
 
@@ -332,7 +320,7 @@ def main(argv=None) -> int:
         run = (f"`{COMMAND} {shlex.join(argv)}` on the sources of {sources}, {today}, {version}. Every run was "
                f"{cores}, one after another, with ngspice on one thread.{note} The load average was "
                f"{load:.1f} at the start and {os.getloadavg()[0]:.1f} at the end")
-    except StepError as error:
+    except (StepError, runs.RunError) as error:
         print(f"steps: {error}", file=sys.stderr)
         return 1
 
