@@ -2,7 +2,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CONFIGS := signoff/primitives.toml signoff/uwb_pg.toml
+CONFIGS := signoff/primitives.toml signoff/uwb_pg.toml signoff/uwb_pg_allowance.toml
 
 # Runs a stage and prints `stage NAME: N s` on stderr, whatever its status
 STAGE := scripts/stage
@@ -10,7 +10,7 @@ STAGE := scripts/stage
 RING_CELLS := uwb_pg nmos_ptap_ring pmos_ntap_ring inv_2l_ptap_ring pair_id_w1_nf4 pair_id_w2_nf8 pair_cc_w1_nf4 pair_cc_w2_nf8 pair_id_pmos_w1_nf4 pair_cc_pmos_w1_nf4 mirror_nmos_x1 mirror_pmos_x1x2
 
 .PHONY: all venv gds png doc-png ring-check signoff test pytest clean netlist sizing settling crossings mc400 extract wires
-.PHONY: results allowance-probes step-trials stage-faults pre-layout
+.PHONY: results allowance-probes step-trials stage-faults pre-layout allowance calibrate
 
 all: gds signoff
 
@@ -23,9 +23,10 @@ $(PY): pyproject.toml
 venv: $(PY)
 
 # Every showcase cell's GDS (build/gds) and schematic netlist (build/netlists), and uwb_pg's layout and netlist
-# from designs/uwb_pg.toml, the netlist for [[rebuilt]] to hold against netlists/uwb_pg.spice.
+# from designs/uwb_pg.toml, the netlist for [[rebuilt]] to hold against netlists/uwb_pg.spice. Then the trim code
+# of each uwb_pg configuration from the design file's [trim] (build/trim).
 gds: $(PY)
-	$(STAGE) gds $(SHELL) -c '$(PY) -m sg13cells build --out build && $(PY) -m sg13cells.blocks.uwb_pg --gds build/gds/uwb_pg.gds --netlist build/blocks/uwb_pg.spice'
+	$(STAGE) gds $(SHELL) -c '$(PY) -m sg13cells build --out build && $(PY) -m sg13cells.blocks.uwb_pg --gds build/gds/uwb_pg.gds --netlist build/blocks/uwb_pg.spice && $(PY) -m sg13cells.sizing.trim_codes --out build/trim'
 
 # A PNG of each built cell with the kit's layer view and a scale bar, at the cell's aspect ratio (build/png)
 png: gds
@@ -43,7 +44,7 @@ ring-check: gds
 	$(STAGE) ring-check $(PY) -m sg13cells.checks.ring $(RING_CELLS:%=build/gds/%.gds)
 
 # signoff run for each configuration, timed one by one; its verdict is the last line of each run.
-signoff: gds
+signoff: gds allowance
 	@status=0; for c in $(CONFIGS); do $(STAGE) "signoff $$(basename $$c .toml)" signoff run $$c || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
@@ -95,12 +96,27 @@ extract: gds
 wires: extract
 	$(PY) -m sg13cells.measure.wires build/extracted/uwb_pg.spice
 
-# The corner table and figures of the last `signoff run signoff/uwb_pg.toml` (make signoff), read from
-# build/signoff/uwb_pg, into doc/uwb_pg.md (Results on the extracted layout). It runs nothing itself, so
-# the run line takes its date from the run's report.json.
-RESULTS_RUN = signoff run signoff/uwb_pg.toml on the sources of $(shell git describe --always --dirty), $(shell date -u -r build/signoff/uwb_pg/report.json +%F 2>/dev/null), $(shell signoff --version)
+# The extraction with pre_layout=1 on every MOS, the netlist of signoff/uwb_pg_allowance.toml
+allowance: extract
+	$(PY) -m sg13cells.sizing.allowance_netlist build/extracted/uwb_pg.spice build/extracted/uwb_pg_allowance.spice
+
+# The trim code of the extracted and the allowance netlist: pulse at tt over every code, and at ss_wcs_hot and
+# ff_bcs_cold at the chosen code until the choice holds, then hold at ff_bcs_hot over every code on the extracted
+# netlist, into designs/uwb_pg.toml ([trim]) and doc/uwb_pg.md, then the code files again. One signoff sim at a
+# time on every core: two sweeps of 32 runs, the two corners in each round (3 rounds at most a netlist) and 32
+# held-clock runs. Not part of CI.
+calibrate: gds allowance
+	$(PY) -m sg13cells.sizing.calibrate --write --doc doc/uwb_pg.md
+	$(PY) -m sg13cells.sizing.trim_codes --out build/trim
+
+# The corner table and figures of the last `signoff run` of each uwb_pg configuration (make signoff), read from
+# build/signoff/NAME, into doc/uwb_pg.md (Results on the extracted layout, Results on the allowance netlist).
+# It runs nothing itself, so each run line takes its date from the run's report.json.
+RESULTS_RUN = signoff run signoff/$(1).toml on the sources of $(shell git describe --always --dirty), $(shell date -u -r build/signoff/$(1)/report.json +%F 2>/dev/null), $(shell signoff --version)
 results: $(PY)
-	$(PY) -m sg13cells.measure.results build/signoff/uwb_pg --doc doc/uwb_pg.md --run "$(RESULTS_RUN)"
+	$(PY) -m sg13cells.measure.results build/signoff/uwb_pg --doc doc/uwb_pg.md --run "$(call RESULTS_RUN,uwb_pg)"
+	$(PY) -m sg13cells.measure.results build/signoff/uwb_pg_allowance --config signoff/uwb_pg_allowance.toml \
+		--doc doc/uwb_pg.md --run "$(call RESULTS_RUN,uwb_pg_allowance)"
 
 # The kit's pre_layout allowance on one device, one delay stage into the one- and four-finger tap buffers, the
 # schematic at tt with each buffer and with the layout's gate junctions, and the extracted gate capacitance,

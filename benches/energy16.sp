@@ -2,6 +2,8 @@ uwb_pg energy testbench, 16 recorded periods of the 100 MHz train into a 50 ohm 
 * Clock, load, bondwire and settling as in the pulse testbench; 16 periods are recorded after settling.
 * The supply's charge is taken twice: ngspice's average of i(vvdd) between the first and the last
 * recorded rising edge, written to energy16.meas, and the post script's integral of the raw file.
+* Trim: TRIM0..TRIM4 held at the code's bits. The code comes from the configuration's include
+* (build/trim/NAME.spice, written from designs/uwb_pg.toml [trim]), so a deck run without it fails.
 
 .param settle=5 recorded=16
 .csparam tstop={(settle + recorded) * 10n + 1.5n}
@@ -11,7 +13,12 @@ uwb_pg energy testbench, 16 recorded periods of the 100 MHz train into a 50 ohm 
 
 VVDD vdd 0 {vdd}
 VCLK clk 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
-XDUT clk out ld vdd 0 uwb_pg
+XDUT clk out ld vdd 0 trim0 trim1 trim2 trim3 trim4 uwb_pg
+VTRIM0 trim0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+VTRIM1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VTRIM2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VTRIM3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+VTRIM4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 RL out 0 50
 LBW ld bw 1.5n
 RBW bw 0 0.4

@@ -54,8 +54,9 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
      - One code per process corner, chosen at 27 C and stored in ``designs/uwb_pg.toml``; benches
        read it and never search.
      - the fault ``delay_stage_double_l`` runs with the design's own sizes and fails ``spec:fpeak``
-       (``doc/uwb_pg.md``, Planted faults). The block has no trim yet, so there is no code to search;
-       finding 36 makes one necessary (open: issue 23, pending ``brief:trim:uwb_pg``)
+       (``doc/uwb_pg.md``, Planted faults) at the stored code, which the patched copy keeps, since the
+       code comes from ``designs/uwb_pg.toml`` through ``make gds``; the benches read it and search
+       none (``doc/uwb_pg.md``, Delay trim)
    * - 5
      - The widths the swing needs leak about 3 uA at ff_bcs_hot against the 2 uA row; the 1 MHz
        stretch row needs about 0.3 uA.
@@ -244,7 +245,9 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
      - high
      - Each netlist's tt target from its own measured ratios, sqrt(3.1 / r_lo x 5.1 / r_hi); steps of
        at most 4 %.
-     - open: issue 23 (``make calibrate``); pending ``brief:trim:uwb_pg``
+     - ``make calibrate`` (``sg13cells/sizing/calibrate.py``) stores each netlist's code from its own
+       ratios; ``tests/test_calibrate.py`` holds the pick. The codes step fpeak by at most the figure in
+       ``doc/uwb_pg.md``, Delay trim
    * - 30
      - The trim restores fpeak, not vpp: 269 to 297 mV at best at ss_wcs_hot and 218 to 240 mV at
        ss_bcs_hot on the allowance netlist.
@@ -292,12 +295,14 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
      - Every binding row on both netlists, the second in its own configuration; a static delay trim with
        one stored code per netlist, calibrated at tt and 27 C.
      - ``make pre-layout`` and ``make allowance-probes`` (``doc/uwb_pg.md``, Schematic against layout)
-       measure it; open: issue 23 (``make allowance``, ``signoff/uwb_pg_allowance.toml``, the trim);
-       pending ``uwb_pg_allowance:*`` and ``brief:trim:uwb_pg``
+       measure it; ``make allowance`` writes the allowance netlist and ``signoff/uwb_pg_allowance.toml``
+       judges it in CI with its own stored code; the rows it misses stand in ``signoff/pending`` under
+       ``uwb_pg_allowance:spec``
    * - 37
      - On the kit's own inv_1, inv_4 and nand2_1 the extraction at pre_layout=0 is 4.9 % slower than
        the typical Liberty at the lightest load and the one at pre_layout=1 13.7 % slower, so neither
        netlist can be taken as silicon.
      - medium
      - The block holds on both netlists, through the trim; the doc states both probes.
-     - open: issue 23; not run in this project
+     - both configurations run in CI (``signoff/uwb_pg.toml``, ``signoff/uwb_pg_allowance.toml``); the
+       standard-cell probe itself was not run in this project

@@ -53,6 +53,7 @@ TABLES = {
     "mn1": DEVICE,
     "mn2": DEVICE,
     "delay": {"stages": STAGES, **INVERTER},
+    "trim_load": {"bits": COUNT, "ws": SIZE, "wc": SIZE, "l": SIZE},
     "caps": {"unit_um": SIZE, "c_o_units": COUNT, "c_d_units": COUNT},
 }
 

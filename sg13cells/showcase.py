@@ -1,7 +1,7 @@
 """Showcase cells of the library"""
 
 from .primitives import cmim_array, delay_chain, inverter, mirror, mos, nand2, nor2, ntap_ring, pair_common_centroid, \
-    pair_interdigitated, ptap_ring
+    pair_interdigitated, ptap_ring, trim_load
 
 SHOWCASE = {
     # minimum inverter: narrow fingers with dog-bone S/D pads
@@ -32,6 +32,12 @@ SHOWCASE = {
     "chain4_inv_nf2": lambda: delay_chain.make(4, wn=0.3, wp=0.6, l=0.26, nf=2, name="chain4_inv_nf2"),
     "chain3_buf_nf3": lambda: delay_chain.make(3, wn=0.5, wp=1.0, l=0.13, nf=3, inverting=False,
                                                name="chain3_buf_nf3"),
+
+    # trim loads: 3 bits in a small frame at twice minimum length, and uwb_pg's 5-bit load in its delay stage's frame
+    "trim_load_b3": lambda: trim_load.make(bits=3, ws=0.3, wc=0.6, l=0.26, frame_wn=1.0, frame_wp=2.0,
+                                           name="trim_load_b3"),
+    "trim_load_b5": lambda: trim_load.make(bits=5, ws=0.2, wc=0.85, l=0.13, frame_wn=1.1, frame_wp=2.35,
+                                           name="trim_load_b5"),
 
     # matched pairs: a small and a large nmos pair of each pattern, and a small pmos one
     "pair_id_w1_nf4": lambda: pair_interdigitated.make("nmos", w=1.0, l=0.26, nf=4, name="pair_id_w1_nf4"),

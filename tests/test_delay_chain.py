@@ -7,7 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from sg13cells.export import gds
-from sg13cells.primitives import delay_chain
+from sg13cells.primitives import delay_chain, trim_load
 from sg13cells.tech import rules as r
 from sg13cells.tech.layers import gds_number
 from sg13cells.tech.rules import nm
@@ -145,3 +145,107 @@ def test_a_short_from_in_to_t0_is_seen(tmp_path):
         _check_metal2(cell, layout)
     on = _metal2_pieces_of_labels(layout, pieces)
     assert on["IN"] == on["T0"]
+
+
+# --- chains with a trim load on every output
+
+FRAME = dict(wn=1.1, wp=2.35, l=0.13)
+
+
+def _load(bits=3, **sizes):
+    return trim_load.make(bits=bits, **{"ws": 0.2, "wc": 0.85, "l": 0.13, "frame_wn": FRAME["wn"],
+                                        "frame_wp": FRAME["wp"], **sizes})
+
+
+@pytest.mark.parametrize("stages, inverting", [(4, True), (3, False)])
+def test_loaded_chain_ports_end_with_the_bits(stages, inverting):
+    cell = delay_chain.make(stages, inverting=inverting, load=_load(), **FRAME)
+    print(" ".join(cell.ports))
+    assert cell.ports == ["IN"] + [f"T{k}" for k in range(stages + 1)] + ["VDD", "VSS", "TRIM0", "TRIM1", "TRIM2"]
+
+
+@pytest.mark.parametrize("stages, inverting", [(4, True), (3, False)])
+def test_every_tap_and_the_tail_get_one_load_of_every_bit(stages, inverting):
+    cell = delay_chain.make(stages, inverting=inverting, load=_load(), **FRAME)
+    lines = [line.split() for line in cell.device_lines]
+    outputs = [f"T{k}" for k in range(stages + 1)] + ["tail"]
+    for bit in range(3):
+        switches = [fields for fields in lines if fields[0].endswith(f"_MS{bit}")]
+        capacitors = [fields for fields in lines if fields[0].endswith(f"_MC{bit}")]
+        print(f"bit {bit}: {len(switches)} switches on {sorted(f[1] for f in switches)}")
+        assert sorted(fields[1] for fields in switches) == sorted(outputs)
+        assert {fields[2] for fields in switches} == {f"TRIM{bit}"}
+        assert all(f"ng={2 ** bit}" in fields for fields in switches + capacitors)
+
+        # each load's node is its own, from its switch to its capacitor
+        nodes = [fields[3] for fields in switches]
+        assert len(set(nodes)) == len(outputs)
+        assert sorted(fields[2] for fields in capacitors) == sorted(nodes)
+    assert len(lines) == 2 * (stages + 2) * (1 if inverting else 2) + 2 * 3 * len(outputs)
+
+
+def test_every_loaded_stage_sees_the_same_layout():
+    stages = 4
+    cell = delay_chain.make(stages, load=_load(), **FRAME)
+    regions = _drawn(gds.design_to_layout(cell.design, "chain"))
+    unit = cell.params["unit_width_nm"]
+    stage = unit + cell.params["load_width_nm"]
+    height = cell.params["height_nm"]
+
+    def window(k):
+        box = kdb.Box(k * stage - unit // 2, -height, (k + 1) * stage + unit // 2, 2 * height)
+        return {layer: (region & kdb.Region(box)).moved(-k * stage, 0) for layer, region in regions.items()}
+
+    first = window(1)
+    for k in range(2, stages + 1):
+        print(f"loaded stage {k} against stage 1")
+        other = window(k)
+        for layer in first:
+            assert (first[layer] ^ other[layer]).is_empty(), f"stage {k} differs from stage 1 on layer {layer}"
+
+
+def test_each_bit_track_reaches_every_load(tmp_path):
+    cell = delay_chain.make(2, load=_load(), **FRAME)
+    layout = layouts.written(cell, tmp_path)
+    top = layout.top_cell()
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    names = ["Metal2", "Via2", "Metal3", "Via3", "Metal4"]
+    layers = {name: l2n.make_layer(layout.layer(*gds_number(name)), name) for name in names}
+    for lower, cut, upper in zip(names[::2], names[1::2], names[2::2]):
+        l2n.connect(layers[lower])
+        l2n.connect(layers[lower], layers[cut])
+        l2n.connect(layers[cut], layers[upper])
+    l2n.connect(layers["Metal4"])
+    l2n.extract_netlist()
+    clusters = set()
+    for bit, pads in cell.params["trim_pads_nm"].items():
+        ids = {l2n.probe_net(layers["Metal2"], kdb.DPoint(x / 1000, y / 1000)).cluster_id for x, y in pads}
+        print(f"TRIM{bit}: {len(pads)} pads on {len(ids)} net")
+        assert len(pads) == 4 and len(ids) == 1
+        clusters |= ids
+    assert len(clusters) == 3
+
+
+def test_a_load_of_another_frame_fails():
+    with pytest.raises(ValueError, match="^load = ") as raised:
+        delay_chain.make(3, load=_load(frame_wn=1.0), **FRAME)
+    print(raised.value)
+
+
+@pytest.mark.parametrize("bits, fits", [(7, True), (8, False)])
+def test_the_bit_tracks_must_fit_under_the_vdd_tie(bits, fits):
+    load = _load(bits)
+    print(f"{bits} bits in the frame of {FRAME}")
+    if fits:
+        assert delay_chain.make(2, load=load, **FRAME).ports[-1] == f"TRIM{bits - 1}"
+    else:
+        with pytest.raises(ValueError, match="^load = .*bit tracks") as raised:
+            delay_chain.make(2, load=load, **FRAME)
+        print(raised.value)
+
+
+def test_without_a_load_the_chain_is_unchanged():
+    plain, default = delay_chain.make(4, load=None, **FRAME), delay_chain.make(4, **FRAME)
+    print(f"{plain.name}: {' '.join(plain.ports)}")
+    assert plain.netlist() == default.netlist()
+    assert "TRIM0" not in plain.ports and "load" not in plain.params

@@ -378,3 +378,18 @@ def test_command_takes_the_rows_of_the_sources_named(run, tmp_path):
     done = run_script(run, "--run", RUN_LINE, "--sources", tmp_path)
     assert done.returncode == 1 and f"{tmp_path}/signoff/uwb_pg.limits.toml: no such file" in done.stderr, \
         done.stderr
+
+
+# each configuration's own part of the document
+@pytest.mark.parametrize("name, marker", [
+    ("uwb_pg", results.COMMAND),
+    ("uwb_pg_allowance", f"{results.COMMAND} --config signoff/uwb_pg_allowance.toml"),
+])
+def test_marker_names_the_configuration(name, marker):
+    assert results.marker_command({"name": name}) == marker
+
+
+@pytest.mark.parametrize("report", [{}, {"name": ""}, {"name": 3}])
+def test_marker_needs_the_configuration_name(report):
+    with pytest.raises(results.ResultsError, match="names no configuration"):
+        results.marker_command(report)

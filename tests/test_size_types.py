@@ -3,7 +3,7 @@
 import pytest
 
 from sg13cells.primitives import (cmim_array, delay_chain, inverter, mirror, mos, nand2, nor2, pair_common_centroid,
-                                  pair_interdigitated)
+                                  pair_interdigitated, trim_load)
 from sg13cells.tech.templates import check_sizes
 
 # every primitive generator and the sizes it takes, in um
@@ -17,6 +17,7 @@ SIZES = [
     (pair_common_centroid.make, ("w", "l")),
     (mirror.make, ("w", "l")),
     (cmim_array.make, ("w", "l")),
+    (trim_load.make, ("ws", "wc", "l", "frame_wn", "frame_wp")),
 ]
 CASES = [(make, name, value) for make, names in SIZES for name in names for value in ("0.3", True, None)]
 

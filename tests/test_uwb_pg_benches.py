@@ -1,6 +1,8 @@
 """uwb_pg testbench decks"""
 
+import math
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -51,3 +53,37 @@ def test_stop_time_leaves_the_last_period_complete(name):
     # the last recorded rising crossing lies 25 ps after 1 ns plus whole periods
     last_rise = 1.025e-9 + (settle + recorded - 1) * 10e-9
     assert last_rise + 10e-9 <= stop < last_rise + 2 * 10e-9
+
+
+# the TRIM sources give each bit of the code
+def trim_sources(text: str) -> dict[int, str]:
+    return {int(k): expression for k, expression in
+            re.findall(r"^VTRIM(\d+) trim\d+ 0 \{(.*)\}$", text, re.M)}
+
+
+def bit_levels(sources: dict[int, str], code: int, vdd: float = 1.2) -> list[float]:
+    scope = {"floor": math.floor, "code": code, "vdd": vdd}
+    return [eval(sources[k], {"__builtins__": {}}, scope) for k in sorted(sources)]
+
+
+@pytest.mark.parametrize("name", [*DECKS, "hold"])
+def test_trim_sources_give_the_code_bits(name):
+    bits = tomllib.loads((ROOT / "designs" / "uwb_pg.toml").read_text())["trim_load"]["bits"]
+    sources = trim_sources(deck(name))
+    print(f"{name}: {len(sources)} TRIM sources, {bits} bits in the design")
+    assert sorted(sources) == list(range(bits))
+    assert re.search(r"^XDUT clk out ld vdd 0 " + " ".join(f"trim{k}" for k in range(bits)) + r" uwb_pg$",
+                     deck(name), re.M)
+    for code in range(2 ** bits):
+        assert bit_levels(sources, code) == [1.2 * ((code >> k) & 1) for k in range(bits)]
+
+
+def test_trim_source_check_sees_a_swapped_bit():
+    sources = trim_sources(deck("pulse"))
+    sources[0], sources[1] = sources[1], sources[0]
+    assert bit_levels(sources, 1) != [1.2, 0, 0, 0, 0]
+
+
+def test_decks_define_no_code_of_their_own():
+    for name in [*DECKS, "hold"]:
+        assert not re.search(r"^\.param\b.*\bcode\s*=", deck(name), re.M | re.I), name

@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from sg13cells import design as design_file
-from sg13cells.blocks import uwb_pg, uwb_pg_layout
+from sg13cells.blocks import uwb_pg, uwb_pg_layout, uwb_pg_parts
 from sg13cells.checks import ring
 from sg13cells.tech.layers import gds_number
 
@@ -14,7 +14,9 @@ CONDUCTORS = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal
 CUTS = [("Activ", "Cont", "Metal1"), ("GatPoly", "Cont", "Metal1"), ("Metal1", "Via1", "Metal2"),
         ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"), ("Metal4", "Via4", "Metal5"),
         ("Metal5", "TopVia1", "TopMetal1"), ("TopMetal1", "TopVia2", "TopMetal2")]
-PORTS = {"CLK": "Metal2", "OUT": "TopMetal2", "LD": "Metal5", "VDD": "TopMetal1", "VSS": "TopMetal1"}
+BITS = design_file.load()["trim_load"]["bits"]
+PORTS = {"CLK": "Metal2", "OUT": "TopMetal2", "LD": "Metal5", "VDD": "TopMetal1", "VSS": "TopMetal1",
+         **{f"TRIM{bit}": "Metal4" for bit in range(BITS)}}
 
 
 @pytest.fixture(scope="module")
@@ -45,7 +47,7 @@ def nets(written):
     for lower, cut, upper in CUTS:
         l2n.connect(layers[lower], layers[cut])
         l2n.connect(layers[cut], layers[upper])
-    for metal in ["Metal1", "Metal2", "Metal5", "TopMetal1", "TopMetal2"]:
+    for metal in ["Metal1", "Metal2", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]:
         text = l2n.make_text_layer(layout.layer(*gds_number(metal, "text")), f"{metal}_text")
         l2n.connect(layers[metal], text)
     l2n.extract_netlist()
@@ -126,6 +128,38 @@ def test_matched_wires_have_equal_length_and_layers(written, prefix, count):
     assert sum(first[m] for m in ("Metal2", "Metal3", "Metal4")) > 0
     for name, lengths in measured.items():
         assert lengths == first, f"{name} differs from the others: {lengths} against {first}"
+
+
+def test_trim_pins_sit_at_the_left_edge_and_reach_every_load(written, nets):
+    _, layout = written
+    block = uwb_pg_layout.build()
+    chain = uwb_pg_parts.parts(design_file.load())["delay"]
+    labels = _texts(layout, "Metal4")
+    left = layout.top_cell().bbox().left
+    clusters = set()
+    for bit in range(BITS):
+        label = labels[f"TRIM{bit}"]
+        net = _net(nets, "Metal4", label)
+        pads = [block.parts["delay"].trans * kdb.Point(*pad) for pad in chain.params["trim_pads_nm"][bit]]
+        print(f"TRIM{bit}: label {label.x - left} nm from the left edge, {len(pads)} load pads")
+        assert label.x - left <= uwb_pg_layout.EDGE
+        assert len(pads) == chain.params["stages"] + 2
+        for pad in pads:
+            assert _net(nets, "Metal2", pad).cluster_id == net.cluster_id, f"TRIM{bit} misses the pad at {pad}"
+        clusters.add(net.cluster_id)
+    assert len(clusters) == BITS
+
+
+def test_every_tap_bus_is_the_same_wire():
+    buses = uwb_pg_layout.build().wires["tap_bus"]
+    for name, box in sorted(buses.items()):
+        print(f"{name}: Metal4 from {box.left} to {box.right} nm, jog of {box.height()} nm")
+    assert len(buses) == 5
+    assert len({(box.left, box.right) for box in buses.values()}) == 1
+
+    # the jogs differ by less than a twentieth of the run
+    heights = [box.height() for box in buses.values()]
+    assert max(heights) - min(heights) < (box.right - box.left) / 20
 
 
 def test_each_gate_wire_joins_its_gate_to_its_device(nets):

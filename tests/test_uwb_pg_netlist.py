@@ -32,7 +32,8 @@ def test_header_names_the_generator():
 
 def test_ports_and_no_ideal_element():
     cells = subckts(uwb_pg.netlist())
-    assert cells["uwb_pg"][0] == ["CLK", "OUT", "LD", "VDD", "VSS"]
+    bits = design_file.load()["trim_load"]["bits"]
+    assert cells["uwb_pg"][0] == ["CLK", "OUT", "LD", "VDD", "VSS"] + [f"TRIM{bit}" for bit in range(bits)]
     for name, (_, lines) in cells.items():
         for fields in lines:
             assert fields[0][0] in "Xx", f"{name}: {' '.join(fields)} is not a subcircuit or kit device"
@@ -54,7 +55,8 @@ def test_sizes_come_from_the_design():
     assert f"ng={changed['mp2']['nf']}" in widths
 
 
-@pytest.mark.parametrize("part, key", [("mn1", None), ("nand2", "wn"), ("caps", "c_d_units"), ("delay", "stages")])
+@pytest.mark.parametrize("part, key", [("mn1", None), ("nand2", "wn"), ("caps", "c_d_units"), ("delay", "stages"),
+                                       ("trim_load", None), ("trim_load", "bits"), ("trim_load", "wc")])
 def test_a_missing_size_fails(part, key):
     design = copy.deepcopy(design_file.load())
     if key is None:
@@ -70,6 +72,46 @@ def test_too_short_a_delay_line_fails():
     design["delay"]["stages"] = 3
     with pytest.raises(ValueError, match="stages"):
         uwb_pg.netlist(design)
+
+
+@pytest.mark.parametrize("bits", [1, 3])
+def test_the_delay_line_takes_every_trim_bit(bits):
+    design = copy.deepcopy(design_file.load())
+    design["trim_load"]["bits"] = bits
+    cells = subckts(uwb_pg.netlist(design))
+    delay = next(fields for fields in cells["uwb_pg"][1] if fields[-1] == "uwb_pg_delay")
+    print(" ".join(delay))
+    trim = [f"TRIM{bit}" for bit in range(bits)]
+    assert cells["uwb_pg"][0] == ["CLK", "OUT", "LD", "VDD", "VSS"] + trim
+    assert delay[-bits - 1:-1] == trim and delay[-bits - 3:-bits - 1] == ["VDD", "VSS"]
+    assert cells["uwb_pg_delay"][0][-bits:] == trim
+
+
+@pytest.mark.parametrize("key, value, word", [("bits", 0, "bits"), ("bits", 2.0, "bits"), ("bits", "5", "bits"),
+                                              ("ws", 0, "ws"), ("wc", -0.85, "wc"), ("l", True, "l")])
+def test_a_bad_trim_load_value_fails_naming_it(key, value, word):
+    design = copy.deepcopy(design_file.load())
+    design["trim_load"][key] = value
+    with pytest.raises(design_file.DesignError, match=rf"\[trim_load\] {word} = ") as raised:
+        uwb_pg.netlist(design)
+    print(raised.value)
+
+
+@pytest.mark.parametrize("key, value", [("wn", 1.1001), ("wp", 0.145)])
+def test_a_bad_stage_size_is_named_in_the_delay_table_not_the_load(key, value):
+    design = copy.deepcopy(design_file.load())
+    design["delay"][key] = value
+    with pytest.raises(design_file.DesignError, match=rf"\[delay\] {key} = {value}: {key} = {value} um") as raised:
+        uwb_pg.netlist(design)
+    print(raised.value)
+
+
+def test_a_trim_load_that_does_not_fit_the_stage_names_it():
+    design = copy.deepcopy(design_file.load())
+    design["trim_load"]["ws"] = 0.6
+    with pytest.raises(design_file.DesignError, match=r"\[trim_load\] ws = 0.6: ws = 0.6 um") as raised:
+        uwb_pg.netlist(design)
+    print(raised.value)
 
 
 def test_a_missing_design_file_fails(tmp_path):

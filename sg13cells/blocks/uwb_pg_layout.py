@@ -37,6 +37,10 @@ RING_GAP = 2 * PITCH
 
 # Keep Metal4 tracks two via pads apart.
 TRACK_STEP = 500
+
+# Space the tap buses three times as far, because neighbouring buses switch a tap delay apart and at 0.5 um
+# their coupling in the extraction was 20 fF a pair, which slowed the shaping gates' inputs.
+BUS_STEP = 1500
 WIRE = nm(r.Mn_a)
 REACH = nm(r.V1_a) // 2 + nm(r.Mn_c1)
 
@@ -265,7 +269,7 @@ def build(design: dict | None = None, path: Path = design_file.DESIGN) -> Block:
         entry_x = placed.trans * kdb.Point(entry_dx(device), 0)
         gates[part] = d.place(f"g{part}", gate_cells[gate], entry_x.x - run - out_dx, 0)
 
-    _bridge_wells(d, list(loads.values()) + list(gates.values()))
+    _bridge_wells(d, [ch] + list(loads.values()) + list(gates.values()))
 
     # --- logic ring and its supply taps
     logic_ring = Cell(name="uwb_pg_logic_ring", design=Design(name="uwb_pg_logic_ring", libname="sg13cells"),
@@ -276,7 +280,7 @@ def build(design: dict | None = None, path: Path = design_file.DESIGN) -> Block:
 
     _draw_clock_path(d, b0, b1, ch)
     d.block.wires["tap"] = _draw_tap_wires(d, ch, taps, stages)
-    _draw_tap_buses(d, taps, gates, loads)
+    d.block.wires["tap_bus"] = _draw_tap_buses(d, taps, gates, loads)
     d.block.wires["gate"] = _draw_gate_wires(d, gates, device_box, entry_dx, y_nand, y_nor)
     _tie_load_inputs(d, loads)
 
@@ -310,7 +314,8 @@ def build(design: dict | None = None, path: Path = design_file.DESIGN) -> Block:
     vss = w.box(top, "TopMetal1", left, vss_y0, right, vss_y1)
     vdd = w.box(top, "TopMetal1", left, vdd_y0, right, vdd_y1)
     d.block.straps.update({"VSS": vss, "VDD": vdd})
-    _logic_supply(d, (lx0, ly0, lx1, ly1), [b0, b1], ch, taps, list(gates.values()) + list(loads.values()), vss, vdd)
+    _logic_supply(d, (lx0, ly0, lx1, ly1), [b0, b1], ch, taps, list(gates.values()) + list(loads.values()), vss, vdd,
+                  d.block.wires["tap_bus"])
     _device_supply(d, mn, mn_devices, mn_ring, below=True, strap=vss)
     _device_supply(d, mp, mp_devices, mp_ring, below=False, strap=vdd)
 
@@ -338,6 +343,12 @@ def build(design: dict | None = None, path: Path = design_file.DESIGN) -> Block:
     w.label(top, "TopMetal1", "VDD", kdb.Box(left, vdd.bottom, left + EDGE, vdd.top))
     w.label(top, "TopMetal1", "VSS", kdb.Box(left, vss.bottom, left + EDGE, vss.top))
     w.box(top, "Metal2", left, clk.bottom, b0.pins["A"].left, clk.top)
+
+    # run each trim bit's track on to the left edge
+    for bit in [port for port in chain.ports if port.startswith("TRIM")]:
+        track = ch.pins[bit]
+        w.box(top, "Metal4", left, track.bottom, track.left + WIRE, track.top)
+        w.label(top, "Metal4", bit, kdb.Box(left, track.bottom, left + EDGE, track.top))
     return d.block
 
 
@@ -347,7 +358,7 @@ def _well(placed: Placed) -> kdb.Box:
 
 
 def _bridge_wells(d: Drawing, row: list) -> None:
-    """Fill NWell between neighbouring gates over the height both wells share, since two wells of one net less
+    """Fill NWell between neighbouring cells over the height both wells share, since two wells of one net less
     than NW.b apart would leave a notch."""
     row = sorted(row, key=lambda p: p.trans.disp.x)
     for a, b in zip(row, row[1:]):
@@ -387,9 +398,9 @@ def _draw_tap_wires(d: Drawing, ch: Placed, taps: list, stages: int) -> dict:
     return wires
 
 
-def _draw_tap_buses(d: Drawing, taps: list, gates: dict, loads: dict) -> None:
-    """Each buffered tap b_k on its own Metal4 track above the tap buffers, down on Metal3 to every gate it
-    feeds: NAND2 (b_i, b_j) and NOR2 (b_i, b_j) with the earlier tap on input A."""
+def _draw_tap_buses(d: Drawing, taps: list, gates: dict, loads: dict) -> dict:
+    """Each buffered tap b_k on its own Metal4 track under the tap buffers' outputs, down on Metal3 to every gate it
+    feeds: NAND2 (b_i, b_j) and NOR2 (b_i, b_j) with the earlier tap on input A. Returns each track's box."""
     top = d.top
     feeds = {k: [] for k in range(5)}
     for part, _, _, k in uwb_pg_parts.LOBES:
@@ -397,22 +408,50 @@ def _draw_tap_buses(d: Drawing, taps: list, gates: dict, loads: dict) -> None:
         feeds[k + 1].append(gates[part].pins["B"])
     feeds[0].append(loads["load0"].pins["A"])
     feeds[4].append(loads["load4"].pins["A"])
-    y_base = max(t.pins["Y"].center().y for t in taps) + TRACK_STEP
+
+    # Run the tracks under the outputs, clear of the Metal2 to Metal5 stacks on the shaping gates' VDD ties, which
+    # lie at about the outputs' height. Over the delay line they lie BUS_STEP apart, and a Metal3 jog left of the
+    # gates brings each onto a track TRACK_STEP apart just above the gate wires' tracks.
+    y_output = min(t.pins["Y"].center().y for t in taps)
+    y_gate_wires = gates["mp1"].pins["Y"].center().y + 3 * GATE_RISE // 4
+    y_close = {k: y_gate_wires + (2 + k) * TRACK_STEP for k in range(len(taps))}
+    y_spread = {k: y_output - (len(taps) - k) * BUS_STEP for k in range(len(taps))}
+    x_gates = min(p.cell.bbox().transformed(p.trans).left for p in list(gates.values()) + list(loads.values()))
+    x_jog = {k: x_gates - 2 * TRACK_STEP - k * TRACK_STEP for k in range(len(taps))}
+    spans = {}
     for k, tap in enumerate(taps):
-        y_track = y_base + k * TRACK_STEP
         x_out = tap.pins["Y"].center().x
         y_out = tap.pins["Y"].center().y
         w.single_via(top, "Via2", x_out, y_out, horizontal_upper=False)
-        _riser(top, x_out, y_out, y_track)
-        xs = [x_out]
+        _riser(top, x_out, y_out, y_spread[k])
+        xs = []
         for pad in feeds[k]:
             gate = next(p for p in list(gates.values()) + list(loads.values())
                         if p.pins["A"] == pad or p.pins["B"] == pad)
             x = _right_via_x(gate.pins["Y"]) if pad == gate.pins["A"] else _left_via_x(gate.pins["Y"])
             _input_via(top, pad, x)
-            _riser(top, x, pad.center().y, y_track)
+            _riser(top, x, pad.center().y, y_close[k])
             xs.append(x)
-        w.wire(top, "Metal4", [(min(xs), y_track), (max(xs), y_track)], WIRE)
+        if not x_out < x_jog[k] < min(xs):
+            raise ValueError(f"tap bus b{k}: its jog at {x_jog[k]} nm is not between its buffer and its gates")
+        spans[k] = (x_out, xs)
+
+    # Run every track from the first tap's riser to the last gate's riser, because the taps lie far apart along
+    # the loaded delay line and each buffer must drive the same wire.
+    left = min(x_out for x_out, _ in spans.values())
+    right = max(max(xs) for _, xs in spans.values())
+    buses = {}
+    for k in spans:
+        w.wire(top, "Metal4", [(left, y_spread[k]), (x_jog[k], y_spread[k])], WIRE)
+        # jog on Metal3 across the other tracks, or on Metal4 where the two tracks nearly meet
+        if abs(y_close[k] - y_spread[k]) < 2 * TRACK_STEP:
+            w.wire(top, "Metal4", [(x_jog[k], y_spread[k]), (x_jog[k], y_close[k])], WIRE)
+        else:
+            w.single_via(top, "Via3", x_jog[k], y_spread[k])
+            _riser(top, x_jog[k], y_spread[k], y_close[k])
+        w.wire(top, "Metal4", [(x_jog[k], y_close[k]), (right, y_close[k])], WIRE)
+        buses[f"b{k}"] = kdb.Box(left - WIRE // 2, y_spread[k] - WIRE // 2, right + WIRE // 2, y_close[k] + WIRE // 2)
+    return buses
 
 
 def _draw_gate_wires(d: Drawing, gates: dict, device_box: dict, entry_dx, y_nand: int, y_nor: int) -> dict:
@@ -493,9 +532,10 @@ def _drain_straps(d: Drawing, placed: Placed, device: dict) -> kdb.Box:
 
 
 def _logic_supply(d: Drawing, ring: tuple, buffers: list, ch: Placed, taps: list, gates: list, vss: kdb.Box,
-                  vdd: kdb.Box) -> None:
+                  vdd: kdb.Box, buses: dict) -> None:
     """Join the logic cells' VSS ties to the ring's bands on Metal1, the ring's bottom band up to the VSS strap,
-    and every VDD tie up to a Metal5 sheet under the VDD strap."""
+    and every VDD tie up to Metal5: a strip over the delay line's ties and a sheet under the VDD strap, apart over
+    the tap buses and joined by narrow risers."""
     top = d.top
     lx0, ly0, lx1, ly1 = ring
     band = rings.BAND
@@ -527,8 +567,26 @@ def _logic_supply(d: Drawing, ring: tuple, buffers: list, ch: Placed, taps: list
         boxes.append((x + WIRE // 2 + 2 * nm(r.Mn_b) + REACH, tie.bottom, tie.right - nm(r.Mn_b), tie.top))
     for x0, y0, x1, y1 in boxes:
         w.stack(top, "Metal1", "Metal5", x0, y0, x1, y1, grow=2 * nm(r.Mn_c1))
-    lowest = min(b[1] for b in boxes)
-    w.box(top, "Metal5", inner_left, lowest, inner_right, vdd.top - nm(r.TV1_c))
+    # Keep Metal5 off the tap buses, because a sheet over them added 10 fF to each and slowed the shaping gates'
+    # inputs. The strip over the delay line's ties and the sheet meet through 1 um risers between the taps.
+    grow = 2 * nm(r.Mn_c1)
+    bus_bottom = min(box.bottom for box in buses.values())
+    bus_top = max(box.top for box in buses.values())
+    low = [b for b in boxes if b[3] < bus_bottom]
+    high = [b for b in boxes if b[1] > bus_top]
+    if len(low) + len(high) != len(boxes):
+        raise ValueError("a VDD tie lies between the tap buses' tracks")
+    strip_top = max(b[3] for b in low) + grow
+    sheet_bottom = min([b[1] for b in high] + [vdd.bottom]) - grow
+    if strip_top + nm(r.Mn_b) > bus_bottom or sheet_bottom - nm(r.Mn_b) < bus_top:
+        raise ValueError("the VDD strip or sheet reaches the tap buses")
+    w.box(top, "Metal5", inner_left, min(b[1] for b in low) - grow, inner_right, strip_top)
+    w.box(top, "Metal5", inner_left, sheet_bottom, inner_right, vdd.top - nm(r.TV1_c))
+    xs = [tap.pins["Y"].center().x for tap in taps]
+    risers = [(inner_left, min(xs) - 2 * WIRE)]
+    risers += [((a + b) // 2 - 500, (a + b) // 2 + 500) for a, b in zip(xs, xs[1:])]
+    for x0, x1 in risers:
+        w.box(top, "Metal5", x0, strip_top - grow, x1, sheet_bottom + grow)
     w.via_array(top, "TopVia1", inner_left, vdd.bottom, inner_right, vdd.top - nm(r.TV1_c))
 
 

@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from .. import design as design_file
-from ..primitives import cmim_array, delay_chain, inverter, mos, nand2, nor2, ntap_ring, ptap_ring
+from ..primitives import cmim_array, delay_chain, inverter, mos, nand2, nor2, ntap_ring, ptap_ring, trim_load
 
 # lobes in firing order: (device table, polarity, gate, tap buffers feeding the gate)
 LOBES = [("mp1", "pmos", "nand2", 0), ("mn1", "nmos", "nor2", 1), ("mp2", "pmos", "nand2", 2),
@@ -33,12 +33,20 @@ def parts(design: dict, path: Path = design_file.DESIGN) -> dict:
     file in messages."""
     cells = {}
 
-    # buffers and the delay line
+    # buffers, and the delay line with a trim load on every tap and on the tail
     for part in ("buffer", "tap_buffer"):
         size = design_file.sizes(design, part, ("wn", "wp", "l", "nf"), path)
         cells[part] = made(part, size, path, lambda: inverter.make(**size, name=f"uwb_pg_{part}"))
     size = design_file.sizes(design, "delay", ("stages", "wn", "wp", "l", "nf"), path)
-    cells["delay"] = made("delay", size, path, lambda: delay_chain.make(**size, name="uwb_pg_delay"))
+    stage = {key: size[key] for key in ("wn", "wp", "l", "nf")}
+
+    # Check the stage's sizes ahead of the load, which takes them as its frame, so that a bad stage size is
+    # named in [delay].
+    made("delay", size, path, lambda: inverter.make(**stage))
+    trim = design_file.sizes(design, "trim_load", ("bits", "ws", "wc", "l"), path)
+    load = made("trim_load", trim, path, lambda: trim_load.make(**trim, frame_wn=size["wn"], frame_wp=size["wp"],
+                                                                name="uwb_pg_trim_load"))
+    cells["delay"] = made("delay", size, path, lambda: delay_chain.make(**size, name="uwb_pg_delay", load=load))
 
     # shaping gates
     for part, maker in (("nand2", nand2), ("nor2", nor2)):

@@ -421,7 +421,7 @@ def netlist_with(design: dict, lines: dict[str, list[str]]) -> str:
             f"`{COMMAND}`\n"]
     for part, cell in cells.items():
         text.append(spice.subckt(cell.name, cell.ports, lines.get(part, cell.device_lines)))
-    text.append(spice.subckt("uwb_pg", block.PORTS, block.top_lines(design)))
+    text.append(spice.subckt("uwb_pg", block.ports(design), block.top_lines(design)))
     return "\n".join(text)
 
 

@@ -7,14 +7,14 @@ import shlex
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import design as design_file
 from ..measure import hold
 from ..measure.pulse import parse_seconds
 from ..measure.vectors import VectorError
-from . import delay
+from . import delay, trim_codes
 from .delay import Corner, SizingError
 
 ROOT = design_file.ROOT
@@ -147,11 +147,12 @@ def setup(config: Path = CONFIG, netlist: Path | None = None) -> Setup:
 
 
 def simulate(crossings=CROSSINGS, workers: int = 2, runs: Path = RUNS, config: Path = CONFIG,
-             netlist: Path | None = None) -> dict[str, Path]:
+             netlist: Path | None = None, code: int | None = None) -> dict[str, Path]:
     """Both benches at every crossing, the pulse runs first so that they spread over the workers, on the
-    schematic or on the netlist given."""
+    schematic or on the netlist given, at the trim code given (default the extracted netlist's stored one)."""
     found = setup(config, netlist)
-    jobs = [(f"{corner.name}_{bench}", found.netlist, corner, found.decks[bench])
+    code = stored_code() if code is None else code
+    jobs = [(f"{corner.name}_{bench}", found.netlist, replace(corner, code=code), found.decks[bench])
             for bench in (PULSE, HOLD) for corner in crossings]
     print(f"crossings: {len(jobs)} runs of {found.netlist.name}, {workers} at a time", flush=True)
     return delay.run_all(jobs, workers, runs)
@@ -243,6 +244,11 @@ def report(crossings, verdicts: list[Verdict], figures: dict[str, dict], run: st
     return "\n".join(lines) + "\n"
 
 
+def stored_code(key: str = "extracted") -> int:
+    """The trim code that designs/uwb_pg.toml stores for a netlist."""
+    return trim_codes.codes(trim_codes.read())[key]
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog=COMMAND, description="uwb_pg's shortest pulse testbench and its "
                                      "held-clock testbench at the crossings of its corners, judged against "
@@ -251,15 +257,18 @@ def main(argv=None) -> int:
     parser.add_argument("--doc", type=Path, help="put the tables between this command's markers in a document")
     parser.add_argument("--netlist", type=Path, help="simulate this netlist of uwb_pg, such as the extracted "
                         "layout's, in place of the schematic")
+    parser.add_argument("--code", type=int, help="trim code (default: the extracted netlist's stored code)")
     args = parser.parse_args(argv)
 
     # run and judge; a missed row is a result, a failed run is not
     try:
-        run = source_name() + (f", netlist {args.netlist}" if args.netlist else ", schematic netlist")
+        code = stored_code() if args.code is None else args.code
+        run = source_name() + (f", netlist {args.netlist}" if args.netlist else ", schematic netlist") + \
+            f", trim code {code}"
         judged = rows()
-        figures = collect(simulate(CROSSINGS, args.workers, RUNS, CONFIG, args.netlist))
+        figures = collect(simulate(CROSSINGS, args.workers, RUNS, CONFIG, args.netlist, code))
         verdicts = judge(judged, figures)
-    except (SizingError, VectorError) as error:
+    except (SizingError, VectorError, design_file.DesignError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     text = report(CROSSINGS, verdicts, figures, run)

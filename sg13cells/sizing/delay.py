@@ -53,10 +53,17 @@ class Corner:
     temp: float
     vdd: float
     seed: int | None = None
+    code: int | None = None
 
     def header(self) -> str:
         text = sim.header(self.process, self.temp, self.vdd, self.cap, self.res, mismatch=self.seed is not None)
-        return text if self.seed is None else text + f".options seed={self.seed}\n"
+        if self.seed is not None:
+            text += f".options seed={self.seed}\n"
+
+        # the benches' TRIM sources read the code, and a deck without one fails
+        if self.code is not None:
+            text += f".param code={self.code}\n"
+        return text
 
 
 @dataclass
@@ -76,14 +83,24 @@ class Result:
         return float(np.mean(self.stage_delays_ps))
 
 
-def corners(path: Path = LIMITS) -> dict[str, Corner]:
-    """The corners of the locked specification, by name."""
+def sizing_code(design: dict | None = None) -> int:
+    """The trim code of the schematic runs here: the middle of the range, so that the stage is sized with as
+    much trim left above as below."""
+    design = design if design is not None else design_file.load()
+    bits = design_file.sizes(design, "trim_load", ("bits",))["bits"]
+    return 2 ** (bits - 1)
+
+
+def corners(path: Path = LIMITS, code: int | None = None) -> dict[str, Corner]:
+    """The corners of the locked specification, by name, with the trim code (default the sizing code)."""
+    code = sizing_code() if code is None else code
     with Path(path).open("rb") as handle:
         limits = tomllib.load(handle)
     found = {}
     for entry in limits.get("corner", []):
         found[entry["name"]] = Corner(entry["name"], entry["process"], entry.get("cap", "typ"),
-                                      entry.get("res", "typ"), float(entry["temp"]), float(entry["vdd"]))
+                                      entry.get("res", "typ"), float(entry["temp"]), float(entry["vdd"]),
+                                      code=code)
     if not found:
         raise SizingError(f"{path}: no [[corner]] entries")
     return found
@@ -352,10 +369,10 @@ def spread_corners() -> list[Corner]:
     found = []
     for name in ("ss_wcs_hot", "ff_bcs_cold"):
         corner = named[name]
-        found += [Corner(f"{name}: MOS only", corner.process, "typ", "typ", tt.temp, tt.vdd),
-                  Corner(f"{name}: MIM only", "tt", corner.cap, "typ", tt.temp, tt.vdd),
-                  Corner(f"{name}: temperature only", "tt", "typ", "typ", corner.temp, tt.vdd)]
-    found += [Corner(f"tt at {vdd:g} V", "tt", "typ", "typ", tt.temp, vdd) for vdd in (1.08, 1.32)]
+        found += [Corner(f"{name}: MOS only", corner.process, "typ", "typ", tt.temp, tt.vdd, code=tt.code),
+                  Corner(f"{name}: MIM only", "tt", corner.cap, "typ", tt.temp, tt.vdd, code=tt.code),
+                  Corner(f"{name}: temperature only", "tt", "typ", "typ", corner.temp, tt.vdd, code=tt.code)]
+    found += [Corner(f"tt at {vdd:g} V", "tt", "typ", "typ", tt.temp, vdd, code=tt.code) for vdd in (1.08, 1.32)]
     return found
 
 
@@ -371,7 +388,8 @@ SAMPLES = 20
 
 def mismatch(design: dict, workers: int = 2, samples: int = SAMPLES) -> list[Result]:
     tt = corners()["tt"]
-    jobs = [(f"sample{seed:02d}", design, Corner(f"tt, seed {seed}", "tt", tt.cap, tt.res, tt.temp, tt.vdd, seed))
+    jobs = [(f"sample{seed:02d}", design, Corner(f"tt, seed {seed}", "tt", tt.cap, tt.res, tt.temp, tt.vdd, seed,
+                                                       tt.code))
             for seed in range(1, samples + 1)]
     print(f"mismatch: {len(jobs)} samples at tt", flush=True)
     return simulate(jobs, workers)

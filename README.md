@@ -8,8 +8,11 @@ intended connectivity. The layouts are drawn on the project's own templates and 
 sg13_lv_nmos, sg13_lv_pmos and cap_cmim, with no kit PCell, and are written to GDS through klayout.db. From the
 library the project builds `uwb_pg`, a 1.2 V impulse-radio UWB pulse generator (`doc/uwb_pg.md`, sized
 in `doc/sizing.md`). Its layout is drawn from the library's cells, and `signoff run signoff/uwb_pg.toml`
-judges every row of its specification on the extracted layout. Its symbol, LEF, Verilog-A model and
-datasheet are not made yet, and the charge-pump PLL (`pll_core`) is not built yet (`signoff/pending`).
+judges every row of its specification on the extracted layout. A static 5-bit delay trim (pins
+TRIM0..TRIM4) holds one stored code for that netlist and one for the allowance netlist, which
+`signoff run signoff/uwb_pg_allowance.toml` judges (`make calibrate` chooses them). Its symbol, LEF,
+Verilog-A model and datasheet are not made yet, and the charge-pump PLL (`pll_core`) is not built yet
+(`signoff/pending`).
 
 ```python
 from sg13cells.primitives import delay_chain, mirror, mos, pair_common_centroid, ptap_ring
@@ -60,15 +63,16 @@ Each `signoff run signoff/NAME.toml` empties and then fills `build/signoff/NAME/
 | `cells/CELL/` | each cell's extraction and lvs |
 | `drc/`, `faults/FAULT/` | the DRC decks' logs and reports, each planted fault's patch, build and run |
 
-`signoff sim signoff/NAME.toml BENCH` runs one testbench alone into `build/signoff/NAME.sim.BENCH/`, and
-`signoff extract signoff/NAME.toml CELL` writes one extracted netlist. The study targets below use
-both.
+`signoff/uwb_pg_allowance.toml` judges the same layout on the allowance netlist of `make allowance`
+into `build/signoff/uwb_pg_allowance/`. `signoff sim signoff/NAME.toml BENCH` runs one testbench alone
+into `build/signoff/NAME.sim.BENCH/`, and `signoff extract signoff/NAME.toml CELL` writes one extracted
+netlist. The study targets below use both.
 
 ## Targets
 
 | target | what it makes |
 |---|---|
-| `make gds` | build/gds/CELL.gds and build/netlists/CELL.spice for every showcase cell (`python -m sg13cells build --out build`), and `uwb_pg`'s layout and netlist from `designs/uwb_pg.toml` (`python -m sg13cells.blocks.uwb_pg --gds --netlist`) |
+| `make gds` | build/gds/CELL.gds and build/netlists/CELL.spice for every showcase cell (`python -m sg13cells build --out build`), and `uwb_pg`'s layout and netlist from `designs/uwb_pg.toml` (`python -m sg13cells.blocks.uwb_pg --gds --netlist`), then build/trim/NAME.spice, the `.param code` of each `uwb_pg` configuration from the design file's `[trim]` (`python -m sg13cells.sizing.trim_codes`) |
 | `make png` | build/png/CELL.png, each cell drawn with the kit's layer view at its own aspect ratio, with a scale bar (`scripts/png.py`); it writes no tracked file |
 | `make doc-png` | `doc/uwb_pg_layout.png`, `uwb_pg` with its parts labelled from the generator's placement, and `doc/uwb_pg_layout.sha256`, the hash of the layout it shows (`scripts/doc_png.py`). `tests/test_doc_picture.py` fails when the sources draw another layout; then run `make doc-png` and commit both files |
 | `make ring-check` | the guard-ring continuity check on every ringed showcase cell and on `uwb_pg` (`python -m sg13cells.checks.ring`) |
@@ -78,9 +82,11 @@ both.
 | `make settling` | X's change a period over 16 settling periods at every corner, sample and supply of the testbenches on the extracted layout, and the least settling count, into `doc/uwb_pg.md` (61 ngspice runs through `signoff sim`) |
 | `make crossings` | `pulse_short` and `hold` at the crossings of the corners (ss cold, ff hot at 1.08 V, each MOS corner against the opposite passives) on the extracted layout, judged against every row they print, into `doc/uwb_pg.md` (8 ngspice runs) |
 | `make extract` | `uwb_pg` extracted with wire resistance by `signoff extract` into `build/extracted/uwb_pg.spice` |
+| `make allowance` | `build/extracted/uwb_pg_allowance.spice`, the extraction of `make extract` with `pre_layout=1` on every MOS, which `signoff/uwb_pg_allowance.toml` simulates (`python -m sg13cells.sizing.allowance_netlist`) |
+| `make calibrate` | the trim code of the extracted and the allowance netlist, the code whose tt fpeak is nearest the target that the ss_wcs_hot and ff_bcs_cold fpeak ratios set, into `designs/uwb_pg.toml` (`[trim]`), and the tt sweep and the held-clock current at ff_bcs_hot over every code into `doc/uwb_pg.md` (`python -m sg13cells.sizing.calibrate`; 100 to 108 ngspice runs through `signoff sim`, not part of CI) |
 | `make wires` | `uwb_pg` extracted with wire resistance by `signoff extract`, then the wire resistance of X, OUT and LD (`python -m sg13cells.measure.wires`) |
 | `make mc400` | `pulse_short` over 400 fixed-seed mismatch samples at tt on the extracted layout through `signoff sim`, then the spread of fpeak, vpp, x_drift and fall_ratio and the histogram `doc/mc400_fpeak.png` into `doc/uwb_pg.md` (`python -m sg13cells.measure.mc`; 414 ngspice runs, not part of CI) |
-| `make results` | the corner table, each row's worst corner and margin, the 40 samples and the stretch rows of the last `signoff run signoff/uwb_pg.toml`, read from `build/signoff/uwb_pg`, into `doc/uwb_pg.md` (`python -m sg13cells.measure.results`; it runs nothing itself) |
+| `make results` | the corner table, each row's worst corner and margin, the 40 samples and the stretch rows of the last `signoff run` of `signoff/uwb_pg.toml` and of `signoff/uwb_pg_allowance.toml`, read from `build/signoff/uwb_pg` and `build/signoff/uwb_pg_allowance`, into `doc/uwb_pg.md` (`python -m sg13cells.measure.results`; it runs nothing itself) |
 | `make stage-faults` | each stage of the delay line at twice its length in turn, by the planted fault's patch with its index moved, in copies of the sources: drc and lvs of each copy, then `pulse` at the 7 corners on its extracted layout, judged against the locked rows, into `doc/uwb_pg.md` (`python -m sg13cells.sizing.stage_faults`; 7 copies of 7 ngspice runs, not part of CI) |
 | `make pre-layout` | the `pulse` decks that `signoff sim` writes for the schematic at tt and the extracted layout at tt and ss_wcs_hot, rerun with every device's `pre_layout` at 0 and at 1, into `doc/uwb_pg.md` (`python -m sg13cells.sizing.pre_layout`) |
 | `make allowance-probes` | the kit's `pre_layout` allowance on one device, one delay stage into each tap buffer, the schematic with each buffer and with the layout's junction areas, and the extracted gate capacitance, into `doc/uwb_pg.md` (`python -m sg13cells.sizing.allowance`) |

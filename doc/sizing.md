@@ -359,16 +359,26 @@ layout.
 
 ## Trim
 
-No trim is needed. On the extracted layout the corners leave 5.9 % of margin at the slow end and 6.6 %
-at the fast end, against the design's own 3 %. The corners spread fpeak by a ratio of 1.45
-(ff_bcs_cold over ss_wcs_hot), against 1.645 for the band, and the stage holds no MIM-set delay that
-would widen it. A factory trim would add trim pins, switched loads on every tap with their own leakage,
-and a calibration step, for no corner that needs it.
+Round 1 met the band on signoff's extracted netlist, but the allowance netlist (the same extraction with
+the kit's `pre_layout=1`) put fpeak at 2.536 GHz at ss_wcs_hot, and the two netlists together with the
+corners span more than the band. So the block now has the static 5-bit delay trim of uwb_pg: the pulse
+generator, Delay trim, and `make calibrate` stores one code for each netlist.
 
-Mismatch still takes part of the margin. The 40 samples of that run at tt give fpeak a sigma of
-1.47 % of its mean. Three sigma on top of either extreme corner lands at 4.764 x 1.044 = 4.97 GHz and
-3.282 x 0.956 = 3.14 GHz, both inside the band. The corner rows are
-judged without mismatch, so this is a yield estimate rather than a row.
+The trim changed the delay stage, and `make sizing` was not rerun for it. Its stage sweep and the tables
+above are those of round 1, without the trim, and its candidates (nmos 0.5 to 0.6 um) do not reach the
+trimmed stage. The stage was set by `signoff sim` runs of `pulse` on the extracted layout at a few codes
+while the layout was drawn, which were not kept:
+- nmos 1.1 um, so that the allowance netlist reaches its target near the fast end of the codes;
+- pmos 4.4 um. Each switched load slows the stage's rising output more than its falling one, because
+  the switch passes the rising edge onto the capacitors at once and the falling edge only below about
+  VDD minus a threshold. With the pmos at 2.35 um the lobe stages ran long on their rising outputs and
+  vpp fell. Each wider pmos up to 3.6 um raised vpp at the same fpeak, by less each time. 4.4 um gave
+  the same vpp as 3.6 um and was kept, because its taller row holds capacitor fingers of 1.2 um, which
+  take the slowest code further below the extracted netlist's target.
+
+The fpeak and vpp of every code on both netlists at tt, from `make calibrate`, stand in uwb_pg: the
+pulse generator, Delay trim. Sizing MP, MN and their drivers for vpp at ss_bcs_hot with the trim is the
+next step, and `make sizing` must learn the trim before it can take it.
 
 ## Limits of this study
 
