@@ -10,7 +10,7 @@ STAGE := scripts/stage
 RING_CELLS := uwb_pg nmos_ptap_ring pmos_ntap_ring inv_2l_ptap_ring pair_id_w1_nf4 pair_id_w2_nf8 pair_cc_w1_nf4 pair_cc_w2_nf8 pair_id_pmos_w1_nf4 pair_cc_pmos_w1_nf4 mirror_nmos_x1 mirror_pmos_x1x2
 
 .PHONY: all venv gds png doc-png ring-check signoff test pytest clean netlist sizing settling crossings mc400 extract wires
-.PHONY: results allowance-probes step-trials stage-faults pre-layout allowance calibrate
+.PHONY: results allowance-probes step-trials stage-faults pre-layout allowance calibrate drivers
 
 all: gds signoff
 
@@ -62,6 +62,14 @@ sizing: $(PY)
 	$(PY) -m sg13cells.sizing.differentiator --write --doc doc/sizing.md
 	$(PY) -m sg13cells.sizing.delay --workers $(WORKERS) --layout-ratio $(LAYOUT_RATIO) --write --doc doc/sizing.md
 	$(PY) -m sg13cells.blocks.uwb_pg --netlist
+
+# Round 2's changes to the shaping gates and devices (sg13cells/sizing/drivers.py), each on the schematic at tt and
+# ss_bcs_hot with the trim at DRIVERS_CODE, into doc/sizing.md (Drivers). The default is the extracted netlist's
+# code before round 2, 24, at which its vpp missed at ss_bcs_hot. 20 ngspice runs, WORKERS at a time.
+DRIVERS_CODE ?= 24
+DRIVERS_RUN = make drivers on the sources of $(shell git describe --always --dirty), $(shell date -u +%F), schematic netlist, trim code $(DRIVERS_CODE)
+drivers: $(PY)
+	$(PY) -m sg13cells.sizing.drivers --code $(DRIVERS_CODE) --workers $(WORKERS) --doc doc/sizing.md --run "$(DRIVERS_RUN)"
 
 # X's change a period over 16 settling periods at every corner, sample and supply of the benches on the
 # extracted layout, and the least settling count that keeps each run's drift within 1 mV, into doc/uwb_pg.md.

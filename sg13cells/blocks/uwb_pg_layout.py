@@ -414,7 +414,15 @@ def _draw_tap_buses(d: Drawing, taps: list, gates: dict, loads: dict) -> dict:
     # gates brings each onto a track TRACK_STEP apart just above the gate wires' tracks.
     y_output = min(t.pins["Y"].center().y for t in taps)
     y_gate_wires = gates["mp1"].pins["Y"].center().y + 3 * GATE_RISE // 4
-    y_close = {k: y_gate_wires + (2 + k) * TRACK_STEP for k in range(len(taps))}
+    # The top track keeps under the Metal5 sheet on the gates' VDD ties (_logic_supply), so where a taller gate
+    # raises its output the tracks close up on the gate wires, by as much as one step.
+    tie_bottom = min(p.pins["VDD"].bottom for p in list(gates.values()) + list(loads.values()))
+    y_limit = tie_bottom - 2 * nm(r.Mn_c1) - nm(r.Mn_b) - WIRE // 2
+    y_close = {k: min(y_gate_wires + (2 + k) * TRACK_STEP, y_limit - (len(taps) - 1 - k) * TRACK_STEP)
+               for k in range(len(taps))}
+    if y_close[0] < y_gate_wires + TRACK_STEP:
+        raise ValueError(f"the tap buses' tracks do not fit between the gate wires at {y_gate_wires} nm and the "
+                         f"gates' VDD ties at {tie_bottom} nm")
     y_spread = {k: y_output - (len(taps) - k) * BUS_STEP for k in range(len(taps))}
     x_gates = min(p.cell.bbox().transformed(p.trans).left for p in list(gates.values()) + list(loads.values()))
     x_jog = {k: x_gates - 2 * TRACK_STEP - k * TRACK_STEP for k in range(len(taps))}

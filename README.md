@@ -84,6 +84,7 @@ netlist. The study targets below use both.
 | `make extract` | `uwb_pg` extracted with wire resistance by `signoff extract` into `build/extracted/uwb_pg.spice` |
 | `make allowance` | `build/extracted/uwb_pg_allowance.spice`, the extraction of `make extract` with `pre_layout=1` on every MOS, which `signoff/uwb_pg_allowance.toml` simulates (`python -m sg13cells.sizing.allowance_netlist`) |
 | `make calibrate` | the trim code of the extracted and the allowance netlist, the code whose tt fpeak is nearest the target that the ss_wcs_hot and ff_bcs_cold fpeak ratios set, into `designs/uwb_pg.toml` (`[trim]`), and the tt sweep and the held-clock current at ff_bcs_hot over every code into `doc/uwb_pg.md` (`python -m sg13cells.sizing.calibrate`; 100 to 108 ngspice runs through `signoff sim`, not part of CI) |
+| `make drivers` | round 2's changes of the shaping gates and devices, each on the schematic at tt and ss_bcs_hot with the trim at `DRIVERS_CODE` (24), into `doc/sizing.md` (`python -m sg13cells.sizing.drivers`; 20 ngspice runs) |
 | `make wires` | `uwb_pg` extracted with wire resistance by `signoff extract`, then the wire resistance of X, OUT and LD (`python -m sg13cells.measure.wires`) |
 | `make mc400` | `pulse_short` over 400 fixed-seed mismatch samples at tt on the extracted layout through `signoff sim`, then the spread of fpeak, vpp, x_drift and fall_ratio and the histogram `doc/mc400_fpeak.png` into `doc/uwb_pg.md` (`python -m sg13cells.measure.mc`; 414 ngspice runs, not part of CI) |
 | `make results` | the corner table, each row's worst corner and margin, the 40 samples and the stretch rows of the last `signoff run` of `signoff/uwb_pg.toml` and of `signoff/uwb_pg_allowance.toml`, read from `build/signoff/uwb_pg` and `build/signoff/uwb_pg_allowance`, into `doc/uwb_pg.md` (`python -m sg13cells.measure.results`; it runs nothing itself) |
@@ -153,13 +154,13 @@ whole `signoff sim` commands took 39.6 s and 8.9 s, 4.45 times.
 | path | contents |
 |---|---|
 | `sg13cells/tech/` | kit lookup, GDS layers, rule values, laygo2 templates, grids |
-| `sg13cells/primitives/` | one generator a file: inverter, nand2, nor2, mos, ptap_ring, ntap_ring, delay_chain, pair_interdigitated, pair_common_centroid, mirror, cmim_array; `matched.py` draws the pairs' and mirrors' shared row |
+| `sg13cells/primitives/` | one generator a file: inverter, nand2, nor2, mos, ptap_ring, ntap_ring, delay_chain, trim_load, pair_interdigitated, pair_common_centroid, mirror, cmim_array; `matched.py` draws the pairs' and mirrors' shared row |
 | `sg13cells/export/` | GDS through klayout.db, `.subckt` text from intended connectivity |
 | `sg13cells/checks/` | `ring.py`, the guard-ring continuity check; `psd_gap.py`, the kit's DRC on a substrate ring with gaps cut in its pSD |
 | `sg13cells/measure/` | the post scripts of the benches in `benches/`: `chain`, `pair` (for `pair_id` and `pair_cc`), `mirror`, `caps`, and `pulse`, `hold` and `energy` for the `uwb_pg` testbenches; `vectors.py` reads the raw files; `mc.py` reads the figures of a mismatch run of `signoff sim`; `results.py` the corner table of a sign-off run; `wires.py` the wire resistance of a net on an extracted netlist; `mim_parasitics.py` the parasitic capacitance of an extracted MIM array |
 | `sg13cells/sim.py` | corner headers, run folders and ngspice runs for the project's own simulations |
 | `sg13cells/design.py` | the reader, checker and writer of `designs/*.toml`, which `blocks/` and `sizing/` both read |
-| `sg13cells/sizing/` | `differentiator.py` (equation (1) in sympy and lcapy, C_d and C_o), `delay.py` (stage sweeps through spicelib, corners, leakage), `settling.py` (X's settling count), `crossings.py` (the shortest testbench at the crossings of the corners), `stage_faults.py` and `pre_layout.py` (the doubled-stage and `pre_layout` studies, with `signoff_runs.py` reading signoff's run folders), `allowance.py` (the device-level allowance probes), `steps.py` (the time-step trials) |
+| `sg13cells/sizing/` | `differentiator.py` (equation (1) in sympy and lcapy, C_d and C_o), `delay.py` (stage sweeps through spicelib, corners, leakage), `settling.py` (X's settling count), `crossings.py` (the shortest testbench at the crossings of the corners), `stage_faults.py` and `pre_layout.py` (the doubled-stage and `pre_layout` studies, with `signoff_runs.py` reading signoff's run folders), `allowance.py` (the device-level allowance probes), `steps.py` (the time-step trials), `allowance_netlist.py` (the `pre_layout=1` netlist), `calibrate.py` and `trim_codes.py` (the trim codes), `drivers.py` (the shaping-gate study) |
 | `sg13cells/blocks/` | `uwb_pg_parts.py` (the parts and lobes of `uwb_pg` from its design file), `uwb_pg.py` (its schematic netlist and the command line), `uwb_pg_layout.py` (its layout from the library's cells, in klayout.db), `wiring.py` (straps, vias and cell import for the layout) |
 | `designs/uwb_pg.toml` | every device size of `uwb_pg`, partly written by the sizing commands |
 | `netlists/uwb_pg.spice` | the generated schematic netlist of `uwb_pg` |

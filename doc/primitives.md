@@ -166,6 +166,30 @@ pytest run of `tests/test_chain_bench.py` on commit d6ac259 (2026-12-23) it prin
 2.67 % with stage 3 as the worst, so a single device of that size off by 10 % is just past the row's
 limit.
 
+### Trim load
+
+`trim_load.make(bits, ws, wc, l, frame_wn, frame_wp)` is a switched-capacitor load for one node of a
+delay chain. Bit i switches 2^i NMOS fingers of width `ws` from N to a node of its own, and that node
+is the gate of 2^i PMOS fingers of width `wc` whose source and drain sit on VDD. So bit i adds 2^i
+units of load when its TRIM input is high, and only the switches' junctions when it is low. The
+inputs drive gates only, so no code draws static current.
+
+| port | use |
+|---|---|
+| N | the loaded node |
+| TRIM0 .. TRIM{bits-1} | the bits, static |
+| VDD, VSS | the tie rails |
+
+The rows and ties are those of `inverter.make(wn=frame_wn, wp=frame_wp)`, so the cell abuts a delay
+stage of that size and continues its rails. `delay_chain.make(load=...)` places one load right of
+each inverter that drives T0..TN or the tail, and runs each bit on a Metal4 track along the chain to a
+pin at its left edge.
+
+| cell | bits | switch / capacitor finger (W/L, um) | frame nmos / pmos (um) |
+|---|---|---|---|
+| `trim_load_b3` | 3 | 0.30/0.26, 0.60/0.26 | 1.0 / 2.0 |
+| `trim_load_b5` | 5 | 0.20/0.13, 0.85/0.13 | 1.1 / 2.35 |
+
 ## Matched pairs
 
 `pair_interdigitated.make(kind, w, l, nf)` and `pair_common_centroid.make(kind, w, l, nf)` draw two
