@@ -423,7 +423,18 @@ and pmos 5 um, and leaves the rest as in round 1.
 Each round is: the change on the schematic, then `make gds`, `make calibrate` for both codes, and both
 signoff runs. The worst figure of each row on each netlist is taken from those runs.
 
-ROUNDS_TABLE
+| round | run | change | codes (extracted, allowance) | extracted: least vpp (mV) | fpeak (GHz) | most energy (pJ) | most X drift, corners and samples (mV) | allowance: least vpp (mV) | fpeak (GHz) | most energy (pJ) | most X drift, corners and samples (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | signoff runs of d5cc5cf | trim added; stage wn 1.1, wp 4.4 um | 24, 7 | 239.6 (ss_bcs_hot), missed | 3.291 to 4.804 | 3.05 | 1.71 | 145.8 (ss_bcs_hot), missed | 3.300 to 4.824 | 2.62 | under 5, met |
+| 2 | signoff runs of 3ff54ed | NAND2 nmos 10 um, pmos 5 um | 23, 7 | 265.0 (ss_bcs_hot) | 3.314 to 4.812 | 3.22 | 0.58 | 192.3 (ss_bcs_hot), missed | 3.302 to 4.830 | 3.02 | 7.09 (sample 18), missed |
+
+Round 2 meets every binding row on signoff's extracted netlist, with 6.0 % of margin on vpp and 6.9
+and 5.7 % at the band's edges, so the design's own target of 3 % and 5 % holds there. On the allowance
+netlist vpp rose by a third but still misses at ss_bcs_hot and ss_wcs_hot (224.2 mV). X there drifts
+by up to 7.09 mV a period after the testbenches' 5 settling periods, against 5 mV, where round 1 kept
+within the row. Both stand in `signoff/pending`. The figures of round 2 are those of uwb_pg: the
+pulse generator, Results on the extracted layout and Results on the allowance netlist. The X drift
+of round 1 on the allowance netlist is known only as met, because its run folder was not kept.
 
 ## Limits of this study
 
