@@ -2,7 +2,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CONFIGS := signoff/primitives.toml signoff/uwb_pg.toml signoff/uwb_pg_allowance.toml
+CONFIGS := signoff/primitives.toml signoff/uwb_pg.toml signoff/uwb_pg_allowance.toml signoff/uwb_pg_sizes.toml
 
 # Runs a stage and prints `stage NAME: N s` on stderr, whatever its status
 STAGE := scripts/stage
@@ -10,7 +10,7 @@ STAGE := scripts/stage
 RING_CELLS := uwb_pg nmos_ptap_ring pmos_ntap_ring inv_2l_ptap_ring pair_id_w1_nf4 pair_id_w2_nf8 pair_cc_w1_nf4 pair_cc_w2_nf8 pair_id_pmos_w1_nf4 pair_cc_pmos_w1_nf4 mirror_nmos_x1 mirror_pmos_x1x2
 
 .PHONY: all venv gds png doc-png ring-check signoff test pytest clean netlist sizing settling crossings mc400 extract wires
-.PHONY: results allowance-probes step-trials stage-faults pre-layout allowance calibrate drivers
+.PHONY: results allowance-probes step-trials stage-faults pre-layout allowance calibrate drivers sizes
 
 all: gds signoff
 
@@ -24,9 +24,10 @@ venv: $(PY)
 
 # Every showcase cell's GDS (build/gds) and schematic netlist (build/netlists), and uwb_pg's layout and netlist
 # from designs/uwb_pg.toml, the netlist for [[rebuilt]] to hold against netlists/uwb_pg.spice. Then the trim code
-# of each uwb_pg configuration from the design file's [trim] (build/trim).
+# of each uwb_pg configuration from the design file's [trim] (build/trim), and the size cases of
+# tests/cases/sizes as uwb_pg_CASE (build/size_cases), which signoff/uwb_pg_sizes.toml judges.
 gds: $(PY)
-	$(STAGE) gds $(SHELL) -c '$(PY) -m sg13cells build --out build && $(PY) -m sg13cells.blocks.uwb_pg --gds build/gds/uwb_pg.gds --netlist build/blocks/uwb_pg.spice && $(PY) -m sg13cells.sizing.trim_codes --out build/trim'
+	$(STAGE) gds $(SHELL) -c '$(PY) -m sg13cells build --out build && $(PY) -m sg13cells.blocks.uwb_pg --gds build/gds/uwb_pg.gds --netlist build/blocks/uwb_pg.spice && $(PY) -m sg13cells.sizing.trim_codes --out build/trim && $(PY) -m sg13cells.sizing.size_cases --build build/size_cases'
 
 # A PNG of each built cell with the kit's layer view and a scale bar, at the cell's aspect ratio (build/png)
 png: gds
@@ -155,6 +156,15 @@ stage-faults: $(PY)
 PRE_LAYOUT_RUN = make pre-layout on the sources of $(shell git describe --always --dirty), $(shell date -u +%F), $(shell signoff --version)
 pre-layout: gds
 	$(PY) -m sg13cells.sizing.pre_layout --workers $(WORKERS) --doc doc/uwb_pg.md --run "$(PRE_LAYOUT_RUN)"
+
+# Each size of designs/uwb_pg.toml changed alone in a copy of the design file under build/sizes: widths at 0.8 and
+# 1.2 times, lengths at 0.15 and 0.2 um, fingers and trim bits one fewer and one more, MIM units two fewer and two
+# more. Each case's layout and netlist are judged by drc and lvs of a configuration of its own, into doc/uwb_pg.md.
+# About 70 cases, SIZES_WORKERS at a time on one core each.
+SIZES_WORKERS ?= 3
+SIZES_RUN = make sizes on the sources of $(shell git describe --always --dirty), $(shell date -u +%F), $(shell signoff --version)
+sizes: $(PY)
+	$(PY) -m sg13cells.sizing.sizes --workers $(SIZES_WORKERS) --doc doc/uwb_pg.md --run "$(SIZES_RUN)"
 
 pytest: $(PY)
 	$(STAGE) pytest $(PY) -m pytest -q

@@ -6,7 +6,7 @@ The plan of the library and of ``uwb_pg`` went through five review rounds: the f
 the mended sections with small ngspice and numpy probes (16 to 19), a review of the block's layout,
 benches and budget with probes and a second simulation of the sized schematic (20 to 27), and a review
 of the delay trim, the two extracted netlists and the PLL's first part (28 to 36, with a later probe of
-the kit's standard cells, 37). Each row gives the failing case, its severity, the fix and the test or
+the kit's standard cells, 37, and of the generator's size range, 38). Each row gives the failing case, its severity, the fix and the test or
 run that covers it now. Where the part is not built yet, the row names its line on ``signoff/pending``
 and the issue that builds it. The figures of the failing cases are the review's own (Design review of
 the architecture, the section of each round).
@@ -306,3 +306,15 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
      - The block holds on both netlists, through the trim; the doc states both probes.
      - both configurations run in CI (``signoff/uwb_pg.toml``, ``signoff/uwb_pg_allowance.toml``); the
        standard-cell probe itself was not run in this project
+   * - 38
+     - The block's generator drew one size and accepted others that it then drew broken: of 65 single
+       changes of the design file, 25 were drawn with DRC or LVS errors, and refusals named no key or
+       gave wrong advice.
+     - medium
+     - The generator holds over the size range of architecture section 7b or refuses in one line naming
+       the keys; the two ties (tap buffer over its stage, trim load in its stage's rows) are stated in
+       the design file.
+     - ``signoff/uwb_pg_sizes.toml`` in CI on the 16 size cases of ``tests/cases/sizes`` (12 clean;
+       ``fingers_one`` and ``widths_double`` dirty and ``trim_most`` and ``widths_half`` refused by a
+       tie, each under its own row of ``signoff/pending``); ``make sizes``, 59 of 70 single changes
+       clean, 11 refused, none dirty (``doc/uwb_pg.md``, Size range)

@@ -109,7 +109,7 @@ def test_a_bad_stage_size_is_named_in_the_delay_table_not_the_load(key, value):
 def test_a_trim_load_that_does_not_fit_the_stage_names_it():
     design = copy.deepcopy(design_file.load())
     design["trim_load"]["ws"] = 0.6
-    with pytest.raises(design_file.DesignError, match=r"\[trim_load\] ws = 0.6: ws = 0.6 um") as raised:
+    with pytest.raises(design_file.DesignError, match=r"\[trim_load\] ws = 0.6 with \[delay\] wn = 1.1: .*narrow \[trim_load\] ws or widen \[delay\] wn") as raised:
         uwb_pg.netlist(design)
     print(raised.value)
 
@@ -129,3 +129,23 @@ def test_co_sits_between_x_and_n():
     assert pins == {"TA": "X", "TB": "OUT", "N": "LD"}
     drains = {f[1] for f in cells["uwb_pg"][1] if f[-1] in ("uwb_pg_mp1", "uwb_pg_mp2", "uwb_pg_mn1", "uwb_pg_mn2")}
     assert drains == {"X"}
+
+
+def test_another_name_renames_the_block_only(tmp_path):
+    netlist, layout = tmp_path / "case.spice", tmp_path / "case.gds"
+    assert uwb_pg.main(["--netlist", str(netlist), "--gds", str(layout), "--name", "uwb_pg_case"]) == 0
+    renamed, default = subckts(netlist.read_text()), subckts(uwb_pg.netlist())
+    assert renamed["uwb_pg_case"] == default["uwb_pg"]
+    assert "uwb_pg" not in renamed
+    assert set(renamed) - {"uwb_pg_case"} == set(default) - {"uwb_pg"}
+
+    import klayout.db as kdb
+    read = kdb.Layout()
+    read.read(str(layout))
+    assert [cell.name for cell in read.top_cells()] == ["uwb_pg_case"]
+
+
+@pytest.mark.parametrize("name", ["1case", "uwb-pg", "", "uwb pg"])
+def test_a_name_that_no_netlist_takes_fails(name, capsys):
+    assert uwb_pg.main(["--netlist", "--name", name]) == 1
+    assert "a cell name is a letter" in capsys.readouterr().err

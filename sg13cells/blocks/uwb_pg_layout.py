@@ -16,16 +16,15 @@ from ..primitives import mos, rings
 from ..primitives.cell import Cell
 from ..tech import rules as r
 from ..tech.rules import nm
-from ..tech.templates import BASE_PITCH
+from ..tech.templates import BASE_PITCH, mos_geometry
 from . import uwb_pg_parts
 from . import wiring as w
 
 PITCH = BASE_PITCH
 
-# Space logic cells of different heights two pitches apart, and shaping gates five, so that an NWell never
-# comes within NW.d of a neighbour's nmos and each gate's input stub clears the next gate.
+# Space logic cells of different heights two pitches apart, shaping gates too, so that an NWell never comes
+# within NW.d of a neighbour's nmos and each gate's input stub clears the next gate.
 CELL_GAP = 2 * PITCH
-GATE_STEP = 5 * PITCH
 
 # Every gate wire rises (PMOS) or falls (NMOS) this far from its gate's output to its device's gate bar.
 GATE_RISE = 2000
@@ -43,6 +42,10 @@ TRACK_STEP = 500
 BUS_STEP = 1500
 WIRE = nm(r.Mn_a)
 REACH = nm(r.V1_a) // 2 + nm(r.Mn_c1)
+
+# the narrowest box of a Metal1 to Metal5 stack, one cut of each level inside its enclosures
+STACK_LEAST = max(cut + 2 * max(low, up) for _, _, cut, _, _, low, up in
+                  (w.CUTS[level] for level in ("Via1", "Via2", "Via3", "Via4")))
 
 # Size power straps and the X strap; TopMetal1 carries 15 mA/um, so 2 um holds the lobes' 15 mA many times.
 STRAP = 3000
@@ -81,9 +84,9 @@ def _pins(cell: Cell) -> dict:
     return found
 
 
-def _shifted(element, dx: int, prefix: str):
+def _shifted(element, dx: int, prefix: str, dy: int = 0):
     item = copy.deepcopy(element)
-    item.xy = np.asarray(item.xy) + np.array([dx, 0])
+    item.xy = np.asarray(item.xy) + np.array([dx, dy])
     if item.name is not None:
         item.name = f"{prefix}{item.name}"
     return item
@@ -95,13 +98,19 @@ def ringed_pair(kind: str, first: dict, second: dict, space: int, rail: str, nam
     devices = [mos.make(kind, w=size["w"], l=size["l"], nf=size["nf"], bulk=rail) for size in (first, second)]
     dsn = Design(name=name, libname="sg13cells")
     placed, dx = [], 0
+
+    # line the gate bars up, so that both gate wires meet their bars at the same height
+    bar_y = _pins(devices[0])["G"].center().y
     for k, device in enumerate(devices):
+        dy = bar_y - _pins(device)["G"].center().y
         for element in device.design.elements.values():
             if isinstance(element, (Rect, VirtualInstance)) and not isinstance(element, Pin):
-                dsn.append(_shifted(element, dx, f"D{k}_"))
-        pins = {net: box.moved(dx, 0) for net, box in _pins(device).items()}
-        placed.append({"dx": dx, "nf": device.params["nf"], "w": nm(device.params["w"]), "pins": pins})
-        dx += (device.params["nf"] + 1) * PITCH + space
+                dsn.append(_shifted(element, dx, f"D{k}_", dy))
+        pins = {net: box.moved(dx, dy) for net, box in _pins(device).items()}
+        geometry = mos_geometry(kind, device.params["nf"], device.params["w"], device.params["l"])
+        placed.append({"dx": dx, "dy": dy, "nf": device.params["nf"], "w": nm(device.params["w"]), "pins": pins,
+                       "geometry": geometry})
+        dx += geometry.width + space
     ring = rings.add_ring(dsn, "ntap" if kind == "pmos" else "ptap", rings.drawn_box(dsn), rail)
     return Cell(name=name, design=dsn, ports=[], device_lines=[]), placed, ring
 
@@ -109,10 +118,10 @@ def ringed_pair(kind: str, first: dict, second: dict, space: int, rail: str, nam
 class Drawing:
     """The top cell being drawn."""
 
-    def __init__(self):
+    def __init__(self, name: str = "uwb_pg"):
         self.layout = kdb.Layout()
         self.layout.dbu = DBU_UM
-        self.top = self.layout.create_cell("uwb_pg")
+        self.top = self.layout.create_cell(name)
         self.block = Block(self.layout, self.top)
         self.imported: dict[str, kdb.Cell] = {}
 
@@ -134,7 +143,7 @@ class Drawing:
         return cell
 
 
-def _input_via(cell: kdb.Cell, pad: kdb.Box, x: int, to_metal3: bool = True) -> None:
+def _input_via(cell: kdb.Cell, pad: kdb.Box, x: int, output: kdb.Box, to_metal3: bool = True) -> None:
     """Reach a gate pad (Metal1) through a Metal1 stub to a Via1 at x, clear of the output's Metal2, and on up
     to Metal3."""
     y = pad.center().y
@@ -146,7 +155,7 @@ def _input_via(cell: kdb.Cell, pad: kdb.Box, x: int, to_metal3: bool = True) -> 
     w.single_via(cell, "Via1", x, y)
 
     # move the landing 10 nm away from the output, so that its corners clear the drain vias' pads by M2.b
-    w.pad(cell, "Metal2", x, y, vertical=True, shift=-10 if x < pad.left else 10)
+    w.pad(cell, "Metal2", x, y, vertical=True, shift=-10 if x < output.center().x else 10)
     if to_metal3:
         w.single_via(cell, "Via2", x, y, horizontal_upper=False)
 
@@ -177,21 +186,24 @@ def _wire_lengths(cell: kdb.Cell) -> dict:
     return out
 
 
-def build(design: dict | None = None, path: Path = design_file.DESIGN) -> Block:
-    """The whole block from the design file's sizes; path names the design file in messages."""
+def build(design: dict | None = None, path: Path = design_file.DESIGN, name: str = "uwb_pg") -> Block:
+    """The whole block from the design file's sizes, as top cell name; path names the design file in messages."""
     design = design if design is not None else design_file.load(path)
     parts = uwb_pg_parts.parts(design, path)
     stages = design_file.sizes(design, "delay", ("stages",), path)["stages"]
-    d = Drawing()
+    d = Drawing(name)
     top = d.top
 
     # --- logic row: input buffers, delay line with a tap buffer above each tap, loads and shaping gates
     buffer, tap_buffer, chain = parts["buffer"], parts["tap_buffer"], parts["delay"]
     if tap_buffer.params["width_nm"] != chain.params["unit_width_nm"]:
+        tap, stage = (design_file.sizes(design, table, ("l", "nf"), path) for table in ("tap_buffer", "delay"))
+        keys = [key for key in ("l", "nf") if tap[key] != stage[key]] or ["l", "nf"]
         raise design_file.DesignError(
-            f"{design_file.shown(path)}: [tap_buffer] the buffer is {tap_buffer.params['width_nm']} nm wide, but "
-            f"each sits over one delay stage of {chain.params['unit_width_nm']} nm, so that every tap wire is the "
-            f"same; use nf = 1 or a stage of the same width")
+            f"{design_file.shown(path)}: [tap_buffer] {', '.join(f'{k} = {tap[k]!r}' for k in keys)} must equal "
+            f"[delay] {', '.join(f'{k} = {stage[k]!r}' for k in keys)}: each tap buffer sits over its delay stage, "
+            f"{tap_buffer.params['width_nm']} nm against {chain.params['unit_width_nm']} nm, so that every tap "
+            f"wire is the same")
     b0 = d.place("buffer0", buffer, 0, 0)
     b1 = d.place("buffer1", buffer, buffer.params["width_nm"], 0)
     x_chain = 2 * buffer.params["width_nm"] + 3 * PITCH
@@ -208,49 +220,61 @@ def build(design: dict | None = None, path: Path = design_file.DESIGN) -> Block:
 
     # shaping gates: one gate a lobe at the x that gives every gate wire the same run (below), loads to the left
     gate_cells = {"nand2": parts["nand2"], "nor2": parts["nor2"]}
-    gate_width = parts["nand2"].params["width_nm"]
     y_nand = _pins(parts["nand2"])["Y"].center().y
     y_nor = _pins(parts["nor2"])["Y"].center().y
-    out_dx = _pins(parts["nand2"])["Y"].right - WIRE // 2
+    out_dx = {gate: _pins(cell)["Y"].right - WIRE // 2 for gate, cell in gate_cells.items()}
+
+    # step the gates' entries by the wider gate, and by how far their outputs lie apart within the cells
+    gate_step = (max(cell.params["width_nm"] for cell in gate_cells.values()) + CELL_GAP
+                 + abs(out_dx["nand2"] - out_dx["nor2"]))
     x_loads = x_chain + chain.params["width_nm"] + CELL_GAP
     loads = {"load0": d.place("load0", parts["nor2"], x_loads, 0),
-             "load4": d.place("load4", parts["nand2"], x_loads + GATE_STEP, 0)}
-    x_first_gate = x_loads + 2 * GATE_STEP
+             "load4": d.place("load4", parts["nand2"], x_loads + gate_step, 0)}
+    x_first_gate = x_loads + 2 * gate_step
 
     # --- device rows. MN1 and MN2 in a substrate ring below, MP1 and MP2 in an n-well ring above, mirrored so
     # that both rows' gate bars and drains face the channel between them.
     size = {part: design_file.sizes(design, part, ("w", "l", "nf"), path) for part in ("mp1", "mp2", "mn1", "mn2")}
-    mp_cell, mp_devices, mp_ring_box = ringed_pair("pmos", size["mp1"], size["mp2"], MP_SPACE, "VDD", "uwb_pg_mp")
-    mn_cell, mn_devices, mn_ring_box = ringed_pair("nmos", size["mn1"], size["mn2"], MN_SPACE, "VSS", "uwb_pg_mn")
 
     # The entries: each device's gate bar, at its first gate. Gates in firing order sit at entry - run, so
-    # the entries' order along x must leave a gate step between neighbours.
+    # neighbouring entries along x must lie a gate step apart. Widen a row's spacing until they do.
     def entry_dx(device):
         return device["pins"]["G"].left + nm(r.Cnt_a) // 2 + nm(r.Cnt_d)
 
-    e_mp = [entry_dx(dev) for dev in mp_devices]
-    e_mn = [entry_dx(dev) for dev in mn_devices]
+    spaces = {"pmos": MP_SPACE, "nmos": MN_SPACE}
+    for _ in range(8):
+        mp_cell, mp_devices, mp_ring_box = ringed_pair("pmos", size["mp1"], size["mp2"], spaces["pmos"], "VDD",
+                                                       "uwb_pg_mp")
+        mn_cell, mn_devices, mn_ring_box = ringed_pair("nmos", size["mn1"], size["mn2"], spaces["nmos"], "VSS",
+                                                       "uwb_pg_mn")
+        e_mp = [entry_dx(dev) for dev in mp_devices]
+        e_mn = [entry_dx(dev) for dev in mn_devices]
 
-    # place MP1's entry one gate step right of MN1's; MP2 and MN2 follow from the devices' widths
-    mp_shift = e_mn[0] + GATE_STEP - e_mp[0]
-    order = sorted([("mn1", e_mn[0]), ("mp1", e_mp[0] + mp_shift), ("mp2", e_mp[1] + mp_shift), ("mn2", e_mn[1])],
-                   key=lambda item: item[1])
-    for (a, xa), (b, xb) in zip(order, order[1:]):
-        if xb - xa < GATE_STEP:
-            raise design_file.DesignError(f"{design_file.shown(path)}: the gate bars of {a} and {b} are only "
-                                          f"{xb - xa} nm apart along x; the equal gate wires need {GATE_STEP} nm "
-                                          f"between drivers")
+        # place MP1's entry one gate step right of MN1's; MP2 and MN2 follow from the devices' widths
+        mp_shift = e_mn[0] + gate_step - e_mp[0]
+        order = sorted([("mn1", e_mn[0]), ("mp1", e_mp[0] + mp_shift), ("mp2", e_mp[1] + mp_shift),
+                        ("mn2", e_mn[1])], key=lambda item: item[1])
+        short = [(b, gate_step - (xb - xa)) for (a, xa), (b, xb) in zip(order, order[1:]) if xb - xa < gate_step]
+        if not short:
+            break
+
+        # move the later of the first close pair on, by its own row's spacing
+        later, need = short[0]
+        row = "pmos" if later.startswith("mp") else "nmos"
+        spaces[row] += PITCH * -(-need // PITCH)
+    else:
+        raise design_file.DesignError(f"{design_file.shown(path)}: the gate bars of MP1, MP2, MN1 and MN2 found no "
+                                      f"spacing that puts them {gate_step} nm apart along x")
 
     # logic ring around everything drawn so far plus the gates' extent, then the device rings a gap beyond it
-    gate_span = order[-1][1] - order[0][1] + gate_width + (_right_via_x(_pins(parts["nand2"])["Y"]) + REACH
-                                                          - gate_width)
+    gate_span = order[-1][1] - order[0][1] + max(gate_step - CELL_GAP, _right_via_x(_pins(parts["nand2"])["Y"]) + REACH)
     logic_right = x_first_gate + gate_span
     logic_top = max(p.cell.bbox().transformed(p.trans).top for p in taps)
     logic_box = ((-nm(r.NW_e), 0), (logic_right + nm(r.NW_e), logic_top))
     lx0, ly0, lx1, ly1 = rings.frame("ptap", logic_box)
     x_mn = lx1 + RING_GAP - mn_ring_box[0]
     x_mn = PITCH * -(-x_mn // PITCH)
-    run = x_mn + e_mn[0] - (x_first_gate + out_dx)
+    run = x_mn + e_mn[0] - (x_first_gate + out_dx["nor2"])
 
     # the vertical plan: nand outputs rise GATE_RISE to the MP gate bars, nor outputs fall as far to the MN bars
     mn_g = mn_devices[0]["pins"]["G"].center().y
@@ -267,7 +291,7 @@ def build(design: dict | None = None, path: Path = design_file.DESIGN) -> Block:
     for part, kind, gate, _ in uwb_pg_parts.LOBES:
         placed, device = device_box[part]
         entry_x = placed.trans * kdb.Point(entry_dx(device), 0)
-        gates[part] = d.place(f"g{part}", gate_cells[gate], entry_x.x - run - out_dx, 0)
+        gates[part] = d.place(f"g{part}", gate_cells[gate], entry_x.x - run - out_dx[gate], 0)
 
     _bridge_wells(d, [ch] + list(loads.values()) + list(gates.values()))
 
@@ -280,7 +304,7 @@ def build(design: dict | None = None, path: Path = design_file.DESIGN) -> Block:
 
     _draw_clock_path(d, b0, b1, ch)
     d.block.wires["tap"] = _draw_tap_wires(d, ch, taps, stages)
-    d.block.wires["tap_bus"] = _draw_tap_buses(d, taps, gates, loads)
+    d.block.wires["tap_bus"], bus_cell, x_jogs = _draw_tap_buses(d, taps, gates, loads)
     d.block.wires["gate"] = _draw_gate_wires(d, gates, device_box, entry_dx, y_nand, y_nor)
     _tie_load_inputs(d, loads)
 
@@ -315,9 +339,14 @@ def build(design: dict | None = None, path: Path = design_file.DESIGN) -> Block:
     vdd = w.box(top, "TopMetal1", left, vdd_y0, right, vdd_y1)
     d.block.straps.update({"VSS": vss, "VDD": vdd})
     _logic_supply(d, (lx0, ly0, lx1, ly1), [b0, b1], ch, taps, list(gates.values()) + list(loads.values()), vss, vdd,
-                  d.block.wires["tap_bus"])
-    _device_supply(d, mn, mn_devices, mn_ring, below=True, strap=vss)
-    _device_supply(d, mp, mp_devices, mp_ring, below=False, strap=vdd)
+                  d.block.wires["tap_bus"], bus_cell, x_jogs)
+    _device_supply(d, mn, mn_devices, mn_ring, below=True, strap=vss, plates=plates)
+    _device_supply(d, mp, mp_devices, mp_ring, below=False, strap=vdd, plates=plates)
+
+    # fill TopMetal1 between the logic ring's and MN's stacks where the VSS strap's top lies under both
+    fill_top = ly0 + band
+    if vss_y1 < fill_top:
+        w.box(top, "TopMetal1", lx1, vss_y1 - band, mn_ring.left, fill_top)
 
     # --- the MIM array right of the devices, X to C_o's bus, OUT and LD to the right edge
     caps = parts["caps"]
@@ -342,7 +371,7 @@ def build(design: dict | None = None, path: Path = design_file.DESIGN) -> Block:
     w.label(top, "Metal5", "LD", kdb.Box(x_edge - EDGE, ld.bottom, x_edge, ld.top))
     w.label(top, "TopMetal1", "VDD", kdb.Box(left, vdd.bottom, left + EDGE, vdd.top))
     w.label(top, "TopMetal1", "VSS", kdb.Box(left, vss.bottom, left + EDGE, vss.top))
-    w.box(top, "Metal2", left, clk.bottom, b0.pins["A"].left, clk.top)
+    w.box(top, "Metal2", left, clk.bottom, max(b0.pins["A"].left, _left_via_x(b0.pins["Y"])), clk.top)
 
     # run each trim bit's track on to the left edge
     for bit in [port for port in chain.ports if port.startswith("TRIM")]:
@@ -372,9 +401,9 @@ def _draw_clock_path(d: Drawing, b0: Placed, b1: Placed, ch: Placed) -> None:
     """CLK into the first buffer, the first into the second, the second into the delay line's input."""
     top = d.top
     x = _left_via_x(b0.pins["Y"])
-    _input_via(top, b0.pins["A"], x, to_metal3=False)
+    _input_via(top, b0.pins["A"], x, b0.pins["Y"], to_metal3=False)
     x1 = _left_via_x(b1.pins["Y"])
-    _input_via(top, b1.pins["A"], x1, to_metal3=False)
+    _input_via(top, b1.pins["A"], x1, b1.pins["Y"], to_metal3=False)
     y = b0.pins["Y"].center().y
     w.wire(top, "Metal2", [(b0.pins["Y"].center().x, y), (x1, y)], WIRE)
     jog = (b1.cell.bbox().transformed(b1.trans).right + ch.pins["IN"].left) // 2
@@ -392,7 +421,7 @@ def _draw_tap_wires(d: Drawing, ch: Placed, taps: list, stages: int) -> dict:
         x = _left_via_x(tap.pins["Y"])
         y_tap = ch.pins[f"T{k}"].center().y
         w.single_via(cell, "Via2", x, y_tap, horizontal_upper=False)
-        _input_via(cell, tap.pins["A"], x)
+        _input_via(cell, tap.pins["A"], x, tap.pins["Y"])
         w.wire(cell, "Metal3", [(x, y_tap), (x, tap.pins["A"].center().y)], WIRE)
         wires[f"t{k}"] = cell
     return wires
@@ -400,8 +429,9 @@ def _draw_tap_wires(d: Drawing, ch: Placed, taps: list, stages: int) -> dict:
 
 def _draw_tap_buses(d: Drawing, taps: list, gates: dict, loads: dict) -> dict:
     """Each buffered tap b_k on its own Metal4 track under the tap buffers' outputs, down on Metal3 to every gate it
-    feeds: NAND2 (b_i, b_j) and NOR2 (b_i, b_j) with the earlier tap on input A. Returns each track's box."""
-    top = d.top
+    feeds: NAND2 (b_i, b_j) and NOR2 (b_i, b_j) with the earlier tap on input A, in a cell of their own. Returns
+    each track's box, the cell, and the x right of every jog."""
+    top = d.subcell("uwb_pg_tap_buses")
     feeds = {k: [] for k in range(5)}
     for part, _, _, k in uwb_pg_parts.LOBES:
         feeds[k].append(gates[part].pins["A"])
@@ -437,7 +467,7 @@ def _draw_tap_buses(d: Drawing, taps: list, gates: dict, loads: dict) -> dict:
             gate = next(p for p in list(gates.values()) + list(loads.values())
                         if p.pins["A"] == pad or p.pins["B"] == pad)
             x = _right_via_x(gate.pins["Y"]) if pad == gate.pins["A"] else _left_via_x(gate.pins["Y"])
-            _input_via(top, pad, x)
+            _input_via(top, pad, x, gate.pins["Y"])
             _riser(top, x, pad.center().y, y_close[k])
             xs.append(x)
         if not x_out < x_jog[k] < min(xs):
@@ -459,7 +489,7 @@ def _draw_tap_buses(d: Drawing, taps: list, gates: dict, loads: dict) -> dict:
             _riser(top, x_jog[k], y_spread[k], y_close[k])
         w.wire(top, "Metal4", [(x_jog[k], y_close[k]), (right, y_close[k])], WIRE)
         buses[f"b{k}"] = kdb.Box(left - WIRE // 2, y_spread[k] - WIRE // 2, right + WIRE // 2, y_close[k] + WIRE // 2)
-    return buses
+    return buses, top, max(x_jog.values()) + WIRE // 2
 
 
 def _draw_gate_wires(d: Drawing, gates: dict, device_box: dict, entry_dx, y_nand: int, y_nor: int) -> dict:
@@ -495,7 +525,7 @@ def _tie_load_inputs(d: Drawing, loads: dict) -> None:
         load = loads[name]
         x = _left_via_x(load.pins["Y"])
         pad = load.pins["B"]
-        _input_via(top, pad, x, to_metal3=False)
+        _input_via(top, pad, x, load.pins["Y"], to_metal3=False)
         y_rail = _rail_y(load, rail)
         w.wire(top, "Metal2", [(x, pad.center().y), (x, y_rail)], WIRE)
         w.single_via(top, "Via1", x, y_rail, horizontal_upper=False)
@@ -511,12 +541,13 @@ def _drain_straps(d: Drawing, placed: Placed, device: dict) -> kdb.Box:
     plate in top coordinates."""
     top = d.top
     h = max(device["w"], nm(r.Cnt_a) + 2 * nm(r.Cnt_c))
-    dx = device["dx"]
+    dx, dy = device["dx"], device["dy"]
     cut, space = nm(r.V1_a), nm(r.V1_b)
     step = cut + space
     via_top = h - 20 - nm(r.V1_c1) - cut // 2
-    ys = [via_top - k * step for k in range((via_top + 150 - nm(r.V1_c1) - cut // 2) // step + 1)]
-    columns = [dx + PITCH // 2 + i * PITCH for i in range(1, device["nf"] + 1, 2)]
+    ys = [dy + via_top - k * step for k in range((via_top + 150 - nm(r.V1_c1) - cut // 2) // step + 1)]
+    via_top += dy
+    columns = [dx + device["geometry"].column_x(i) for i in range(1, device["nf"] + 1, 2)]
     trans = placed.trans
     for x in columns:
         lo = min(ys) - cut // 2 - nm(r.Mn_c1)
@@ -532,7 +563,7 @@ def _drain_straps(d: Drawing, placed: Placed, device: dict) -> kdb.Box:
             c = trans * kdb.Point(x, y - step // 2)
             w.box(top, "Via2", c.x - cut // 2, c.y - cut // 2, c.x + cut // 2, c.y + cut // 2)
     plate = kdb.Box(columns[0] - REACH, min(ys) - cut // 2 - nm(r.Mn_c1), columns[-1] + REACH,
-                    h - 50).transformed(trans)
+                    dy + h - 50).transformed(trans)
     w.box(top, "Metal3", plate.left, plate.bottom, plate.right, plate.top)
     w.via_array(top, "Via3", plate.left, plate.bottom, plate.right, plate.top)
     w.via_array(top, "Via4", plate.left, plate.bottom, plate.right, plate.top)
@@ -540,7 +571,7 @@ def _drain_straps(d: Drawing, placed: Placed, device: dict) -> kdb.Box:
 
 
 def _logic_supply(d: Drawing, ring: tuple, buffers: list, ch: Placed, taps: list, gates: list, vss: kdb.Box,
-                  vdd: kdb.Box, buses: dict) -> None:
+                  vdd: kdb.Box, buses: dict, bus_cell: kdb.Cell, x_jogs: int) -> None:
     """Join the logic cells' VSS ties to the ring's bands on Metal1, the ring's bottom band up to the VSS strap,
     and every VDD tie up to Metal5: a strip over the delay line's ties and a sheet under the VDD strap, apart over
     the tap buses and joined by narrow risers."""
@@ -557,9 +588,14 @@ def _logic_supply(d: Drawing, ring: tuple, buffers: list, ch: Placed, taps: list
 
     # VDD: a stack on each tie, clear of the tap wires, to a Metal5 sheet
     boxes = []
-    for buffer in buffers:
-        tie = buffer.pins["VDD"]
-        boxes.append((tie.left + 2 * nm(r.Mn_b), tie.bottom, tie.right - 2 * nm(r.Mn_b), tie.top))
+    inset = 2 * nm(r.Mn_b)
+    ties = [buffer.pins["VDD"] for buffer in buffers]
+    if min(tie.width() for tie in ties) - 2 * inset < STACK_LEAST:
+        # take both abutting one-finger buffers' ties as one, because a single one holds no Via1 inside the inset
+        ties = [kdb.Box(min(t.left for t in ties), max(t.bottom for t in ties), max(t.right for t in ties),
+                        min(t.top for t in ties))]
+    for tie in ties:
+        boxes.append((tie.left + inset, tie.bottom, tie.right - inset, tie.top))
     tie = ch.pins["VDD"]
     # between each tap wire and the next, or the line's last stage
     wires = [_left_via_x(tap.pins["Y"]) for tap in taps]
@@ -573,23 +609,39 @@ def _logic_supply(d: Drawing, ring: tuple, buffers: list, ch: Placed, taps: list
         tie = gate.pins["VDD"]
         x = _left_via_x(gate.pins["Y"])
         boxes.append((x + WIRE // 2 + 2 * nm(r.Mn_b) + REACH, tie.bottom, tie.right - nm(r.Mn_b), tie.top))
-    for x0, y0, x1, y1 in boxes:
-        w.stack(top, "Metal1", "Metal5", x0, y0, x1, y1, grow=2 * nm(r.Mn_c1))
-    # Keep Metal5 off the tap buses, because a sheet over them added 10 fF to each and slowed the shaping gates'
-    # inputs. The strip over the delay line's ties and the sheet meet through 1 um risers between the taps.
+    # refuse a stack that comes within a space of the buses on Metal2 to Metal4
     grow = 2 * nm(r.Mn_c1)
+    low_count = len(boxes) - len(gates)
+    for x0, y0, x1, y1 in boxes:
+        stack = kdb.Region(kdb.Box(x0, y0 - grow, x1, y1 + grow).enlarged(nm(r.Mn_b) - 1, nm(r.Mn_b) - 1))
+        for metal in ("Metal2", "Metal3", "Metal4"):
+            bus = kdb.Region(bus_cell.begin_shapes_rec(w.layer(d.layout, metal)))
+            if not bus.interacting(stack).is_empty():
+                raise ValueError(f"the VDD stack on the tie at ({x0}, {y0}) nm comes within {metal}'s space of a "
+                                 f"tap bus")
+    for x0, y0, x1, y1 in boxes:
+        w.stack(top, "Metal1", "Metal5", x0, y0, x1, y1, grow=grow)
+
+    # Keep Metal5 off the tap buses, because a sheet over them added 10 fF to each and slowed the shaping gates'
+    # inputs. The strip over the delay line's and buffers' ties lies under the buses, the sheet over the gates'
+    # ties above them, and the two meet through 1 um risers between the taps.
+    low, high = boxes[:low_count], boxes[low_count:]
     bus_bottom = min(box.bottom for box in buses.values())
     bus_top = max(box.top for box in buses.values())
-    low = [b for b in boxes if b[3] < bus_bottom]
-    high = [b for b in boxes if b[1] > bus_top]
-    if len(low) + len(high) != len(boxes):
-        raise ValueError("a VDD tie lies between the tap buses' tracks")
     strip_top = max(b[3] for b in low) + grow
-    sheet_bottom = min([b[1] for b in high] + [vdd.bottom]) - grow
-    if strip_top + nm(r.Mn_b) > bus_bottom or sheet_bottom - nm(r.Mn_b) < bus_top:
-        raise ValueError("the VDD strip or sheet reaches the tap buses")
+    if strip_top + nm(r.Mn_b) > bus_bottom:
+        raise ValueError("the VDD strip over the delay line's ties reaches the tap buses")
+    gate_bottom = min(b[1] for b in high) - grow
+    sheet_bottom = min(gate_bottom, vdd.bottom - grow)
     w.box(top, "Metal5", inner_left, min(b[1] for b in low) - grow, inner_right, strip_top)
-    w.box(top, "Metal5", inner_left, sheet_bottom, inner_right, vdd.top - nm(r.TV1_c))
+    if sheet_bottom - nm(r.Mn_b) >= bus_top:
+        w.box(top, "Metal5", inner_left, sheet_bottom, inner_right, vdd.top - nm(r.TV1_c))
+    else:
+        # a gate's tie lies lower than the tracks over the delay line: start the sheet there only right of the jogs
+        sheet_bottom = min(bus_top + nm(r.Mn_b), vdd.bottom - grow)
+        x_split = x_jogs + nm(r.Mn_b)
+        w.box(top, "Metal5", inner_left, sheet_bottom, x_split, vdd.top - nm(r.TV1_c))
+        w.box(top, "Metal5", x_split, gate_bottom, inner_right, vdd.top - nm(r.TV1_c))
     xs = [tap.pins["Y"].center().x for tap in taps]
     risers = [(inner_left, min(xs) - 2 * WIRE)]
     risers += [((a + b) // 2 - 500, (a + b) // 2 + 500) for a, b in zip(xs, xs[1:])]
@@ -598,7 +650,8 @@ def _logic_supply(d: Drawing, ring: tuple, buffers: list, ch: Placed, taps: list
     w.via_array(top, "TopVia1", inner_left, vdd.bottom, inner_right, vdd.top - nm(r.TV1_c))
 
 
-def _device_supply(d: Drawing, placed: Placed, devices: list, ring: kdb.Box, below: bool, strap: kdb.Box) -> None:
+def _device_supply(d: Drawing, placed: Placed, devices: list, ring: kdb.Box, below: bool, strap: kdb.Box,
+                   plates: list) -> None:
     """Join each device's source bar to the ring's band on its side with Metal1, and the band with Metal1 widened
     outward up to the TopMetal1 strap through via arrays the ring's width."""
     top = d.top
@@ -609,13 +662,28 @@ def _device_supply(d: Drawing, placed: Placed, devices: list, ring: kdb.Box, bel
             w.box(top, "Metal1", bar.left, ring.bottom + band, bar.right, bar.bottom)
         else:
             w.box(top, "Metal1", bar.left, bar.top, bar.right, ring.top - band)
+    # keep the sheet under the nearer source bar, since the other device's columns may reach below it
     bars = [device["pins"]["S"].transformed(placed.trans) for device in devices]
     if below:
-        y0, y1 = max(strap.bottom, ring.bottom - 2 * PITCH - band), max(b.top for b in bars)
+        y0, y1 = max(strap.bottom, ring.bottom - 2 * PITCH - band), min(b.top for b in bars)
     else:
-        y0, y1 = min(b.bottom for b in bars), min(strap.top, ring.top + 2 * PITCH + band)
+        y0, y1 = max(b.bottom for b in bars), min(strap.top, ring.top + 2 * PITCH + band)
     w.box(top, "Metal1", ring.left, y0, ring.right, y1)
-    w.stack(top, "Metal1", "TopMetal1", ring.left, y0, ring.right, y1)
+
+    # Hold the stack's upper metals Mn.f from a drain plate that runs beside it for more than Mn.f's run, since
+    # the plates join the wide X sheet; the Metal1 box still reaches the source bars.
+    s0, s1 = y0, y1
+    for plate in plates:
+        run = min(plate.right, ring.right) - max(plate.left, ring.left)
+        if run <= nm(r.Mn_f_cr):
+            continue
+        if below and plate.bottom - s1 < nm(r.Mn_f):
+            s1 = plate.bottom - nm(r.Mn_f)
+        if not below and s0 - plate.top < nm(r.Mn_f):
+            s0 = plate.top + nm(r.Mn_f)
+    if s1 - s0 < STACK_LEAST:
+        raise ValueError("the source stack under the shaping devices has no room beside the drain plates")
+    w.stack(top, "Metal1", "TopMetal1", ring.left, s0, ring.right, s1)
 
 
 def _draw_x_strap(d: Drawing, via_box: kdb.Box, x_strap: int, bus: kdb.Box) -> None:
@@ -626,9 +694,9 @@ def _draw_x_strap(d: Drawing, via_box: kdb.Box, x_strap: int, bus: kdb.Box) -> N
     w.box(top, "TopMetal2", x_strap, bus.bottom, bus.left + WIRE, bus.top + X_STRAP - (bus.top - bus.bottom))
 
 
-def write_gds(design: dict | None, path: Path, source: Path = design_file.DESIGN) -> Path:
+def write_gds(design: dict | None, path: Path, source: Path = design_file.DESIGN, name: str = "uwb_pg") -> Path:
     """The block's layout written to path as GDS; source names the design file in messages."""
-    block = build(design, source)
+    block = build(design, source, name)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     options = kdb.SaveLayoutOptions()

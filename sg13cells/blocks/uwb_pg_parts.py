@@ -20,12 +20,31 @@ def made(table: str, size: dict, path: Path, generate):
     design file, the table and the key, ahead of the generator's own reason."""
     try:
         return generate()
+    except design_file.DesignError:
+        raise
     except ValueError as error:
         match = ARGUMENT.match(str(error))
         name = match[1] if match else None
         keys = KEYS.get(table, {}).get(name) or ((name,) if name in size else tuple(size))
         values = ", ".join(f"{key} = {size[key]!r}" for key in keys)
         raise design_file.DesignError(f"{design_file.shown(path)}: [{table}] {values}: {error}") from error
+
+
+def framed_load(trim: dict, stage: dict, path: Path):
+    """The trim load in the delay stage's rows. A load that does not fit them fails naming both tables, since the
+    stage's widths set the frame."""
+    try:
+        return trim_load.make(**trim, frame_wn=stage["wn"], frame_wp=stage["wp"], name="uwb_pg_trim_load")
+    except ValueError as error:
+        text = str(error)
+        for frame, key, device in (("frame_wn", "ws", "wn"), ("frame_wp", "wc", "wp")):
+            if f"{frame} =" in text:
+                reason = text.split(": ", 1)[1] if ": " in text else text
+                raise design_file.DesignError(
+                    f"{design_file.shown(path)}: [trim_load] {key} = {trim[key]!r} with [delay] {device} = "
+                    f"{stage[device]!r}: {reason}; each trim load sits in its delay stage's rows, so narrow "
+                    f"[trim_load] {key} or widen [delay] {device}") from error
+        raise
 
 
 def parts(design: dict, path: Path = design_file.DESIGN) -> dict:
@@ -44,8 +63,7 @@ def parts(design: dict, path: Path = design_file.DESIGN) -> dict:
     # named in [delay].
     made("delay", size, path, lambda: inverter.make(**stage))
     trim = design_file.sizes(design, "trim_load", ("bits", "ws", "wc", "l"), path)
-    load = made("trim_load", trim, path, lambda: trim_load.make(**trim, frame_wn=size["wn"], frame_wp=size["wp"],
-                                                                name="uwb_pg_trim_load"))
+    load = made("trim_load", trim, path, lambda: framed_load(trim, size, path))
     cells["delay"] = made("delay", size, path, lambda: delay_chain.make(**size, name="uwb_pg_delay", load=load))
 
     # shaping gates

@@ -46,7 +46,7 @@ line (`stage NAME: N s`). `.ci/run` adds `stage install` and, at its end, `stage
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item is on `signoff/pending`, which is not a sign-off. `make signoff` prints `signoff/pending`
 after the verdicts. Its rows also hold every part of the specification that is not built yet (the
-views, the repetition-rate testbench, the trim, the allowance configuration and the PLL), so the list
+views, the repetition-rate testbench and the PLL), so the list
 is not empty after a PASS. A stretch row that is missed stands there with its figures, because signoff
 only notes it.
 
@@ -64,7 +64,8 @@ Each `signoff run signoff/NAME.toml` empties and then fills `build/signoff/NAME/
 | `drc/`, `faults/FAULT/` | the DRC decks' logs and reports, each planted fault's patch, build and run |
 
 `signoff/uwb_pg_allowance.toml` judges the same layout on the allowance netlist of `make allowance`
-into `build/signoff/uwb_pg_allowance/`. `signoff sim signoff/NAME.toml BENCH` runs one testbench alone
+into `build/signoff/uwb_pg_allowance/`, and `signoff/uwb_pg_sizes.toml` judges the 16 size cases of
+`make gds` by drc, lvs and extraction into `build/signoff/uwb_pg_sizes/`. `signoff sim signoff/NAME.toml BENCH` runs one testbench alone
 into `build/signoff/NAME.sim.BENCH/`, and `signoff extract signoff/NAME.toml CELL` writes one extracted
 netlist. The study targets below use both.
 
@@ -72,7 +73,7 @@ netlist. The study targets below use both.
 
 | target | what it makes |
 |---|---|
-| `make gds` | build/gds/CELL.gds and build/netlists/CELL.spice for every showcase cell (`python -m sg13cells build --out build`), and `uwb_pg`'s layout and netlist from `designs/uwb_pg.toml` (`python -m sg13cells.blocks.uwb_pg --gds --netlist`), then build/trim/NAME.spice, the `.param code` of each `uwb_pg` configuration from the design file's `[trim]` (`python -m sg13cells.sizing.trim_codes`) |
+| `make gds` | build/gds/CELL.gds and build/netlists/CELL.spice for every showcase cell (`python -m sg13cells build --out build`), and `uwb_pg`'s layout and netlist from `designs/uwb_pg.toml` (`python -m sg13cells.blocks.uwb_pg --gds --netlist`), then build/trim/NAME.spice, the `.param code` of each `uwb_pg` configuration from the design file's `[trim]` (`python -m sg13cells.sizing.trim_codes`), and each size case of `tests/cases/sizes` as `uwb_pg_CASE` under `build/size_cases` (`python -m sg13cells.sizing.size_cases --build`), which `signoff/uwb_pg_sizes.toml` judges |
 | `make png` | build/png/CELL.png, each cell drawn with the kit's layer view at its own aspect ratio, with a scale bar (`scripts/png.py`); it writes no tracked file |
 | `make doc-png` | `doc/uwb_pg_layout.png`, `uwb_pg` with its parts labelled from the generator's placement, and `doc/uwb_pg_layout.sha256`, the hash of the layout it shows (`scripts/doc_png.py`). `tests/test_doc_picture.py` fails when the sources draw another layout; then run `make doc-png` and commit both files |
 | `make ring-check` | the guard-ring continuity check on every ringed showcase cell and on `uwb_pg` (`python -m sg13cells.checks.ring`) |
@@ -89,6 +90,7 @@ netlist. The study targets below use both.
 | `make mc400` | `pulse_short` over 400 fixed-seed mismatch samples at tt on the extracted layout through `signoff sim`, then the spread of fpeak, vpp, x_drift and fall_ratio and the histogram `doc/mc400_fpeak.png` into `doc/uwb_pg.md` (`python -m sg13cells.measure.mc`; 414 ngspice runs, not part of CI) |
 | `make results` | the corner table, each row's worst corner and margin, the 40 samples and the stretch rows of the last `signoff run` of `signoff/uwb_pg.toml` and of `signoff/uwb_pg_allowance.toml`, read from `build/signoff/uwb_pg` and `build/signoff/uwb_pg_allowance`, into `doc/uwb_pg.md` (`python -m sg13cells.measure.results`; it runs nothing itself) |
 | `make stage-faults` | each stage of the delay line at twice its length in turn, by the planted fault's patch with its index moved, in copies of the sources: drc and lvs of each copy, then `pulse` at the 7 corners on its extracted layout, judged against the locked rows, into `doc/uwb_pg.md` (`python -m sg13cells.sizing.stage_faults`; 7 copies of 7 ngspice runs, not part of CI) |
+| `make sizes` | every size of `designs/uwb_pg.toml` changed alone (widths at 0.8 and 1.2 times on the 5 nm grid, lengths at 0.15 and 0.2 um, fingers and trim bits by one, MIM units by two), each case built under `build/sizes` and judged by drc and lvs, into `doc/uwb_pg.md` (`python -m sg13cells.sizing.sizes`; about 70 cases, `SIZES_WORKERS=3` at a time on one core each, not part of CI) |
 | `make pre-layout` | the `pulse` decks that `signoff sim` writes for the schematic at tt and the extracted layout at tt and ss_wcs_hot, rerun with every device's `pre_layout` at 0 and at 1, into `doc/uwb_pg.md` (`python -m sg13cells.sizing.pre_layout`) |
 | `make allowance-probes` | the kit's `pre_layout` allowance on one device, one delay stage into each tap buffer, the schematic with each buffer and with the layout's junction areas, and the extracted gate capacitance, into `doc/uwb_pg.md` (`python -m sg13cells.sizing.allowance`) |
 | `make step-trials` | the tt `pulse` run on one core (`STEP_CORE`), extracted against schematic, and the extracted deck with other maximum steps, error control and KLU, into the README's Measured times (`python -m sg13cells.sizing.steps`) |
@@ -117,6 +119,8 @@ ae48a7f, e72b205 and d6227ee).
 | `make pre-layout WORKERS=4` | 4, shared | 2 min 1 s | | commit 70ee1e0 |
 | `make allowance-probes WORKERS=2` | 2, shared | about 45 s | | commit a54e87e |
 | `make step-trials` | 1, shared | 2 min 43 s | | commit c0b8982 |
+| `signoff run signoff/uwb_pg_sizes.toml` (16 size cases: drc, lvs, pex) | 2 (`taskset -c 6,7`), beside other jobs | 61 s | | the sources of 3ff54ed with the size-range repairs, committed next |
+| `make sizes` (70 single changes) | 4 (`taskset -c 2-5`), beside other jobs | about 6 min | | the same sources |
 
 Inside `signoff run signoff/uwb_pg.toml` of that run, its `report.json` gives drc 7.9 s, lvs 0.8 s,
 pex 3.3 s, spec 946.2 s (15 min 46 s) and faults 226.1 s (3 min 46 s). The 2-core run of commit

@@ -229,6 +229,159 @@ up to 0.2 mV in vpp, 0.4 % in X's drift and 2.3 % in the fall ratio (0.002344 an
 ff_passives_wcs). This is far inside every row, but the last digits of these figures are not
 repeatable.
 
+## Size range
+
+The generator places and routes the block from the sizes in the design file, so a sizing round can
+move any value without hand work on the layout. Every width from 0.5x to 2x of today's (inside the
+models' 0.15 to 10 um a finger), every length from 0.13 to 0.3 um, every finger count from 1 to 2x,
+every MIM count that the common centroid allows and every trim size is meant to draw a DRC- and
+LVS-clean block, or to be refused on one line that names the keys and what to change. Two ties are
+refused by design, and the design file states both:
+
+| tie | refusal |
+|---|---|
+| each tap buffer sits over its own delay stage, so that every tap wire is the same | `[tap_buffer] l` and `nf` must equal `[delay] l` and `nf` |
+| each trim load sits in its delay stage's rows | two rows of `[trim_load] ws` must fit `[delay] wn`'s row, and two rows of `wc` `[delay] wp`'s |
+
+A value past the models' finger widths is refused by the device generator, naming its key. Any
+other failure of a layout step is printed on one line with the design file's name, without a
+traceback, and the command exits 1.
+
+These placement rules follow the sizes:
+- The shaping gates step by the wider of the NAND2 and NOR2 cells plus two pitches, and each gate is
+  placed by its own output, so a longer gate no longer overlaps its neighbour.
+- The two devices of each shaping row line up on their gate bars, and each device's drain straps
+  follow its own gate pitch. The row's spacing widens until the four gate bars lie a gate step apart.
+- The tap buses' tracks close up under the gates' VDD ties when a gate grows, and each VDD stack is
+  checked against the buses' real shapes. Where a gate's tie lies lower than the tracks over the delay
+  line, the Metal5 sheet starts low only right of the jogs.
+- The source stacks of the shaping rows keep Mn.f (0.6 um) from a drain plate that runs beside them
+  for more than 10 um.
+
+At today's sizes the generator draws the same layout as before these changes: the layout hash of
+`doc/uwb_pg_layout.sha256` is unchanged, so the sign-off results below stand for it.
+
+### Size cases in CI
+
+`tests/cases/sizes` holds 16 design files, written once by `python -m sg13cells.sizing.size_cases
+--write` from the design file of 3ff54ed and committed. Nine are the range ends by group (every width
+at 0.5x and at 2x, every length at 0.3 um, every finger count at 1 and at 2x, the MIM counts at 5 and
+4 and at 20 and 16 units, the trim at 1 bit with 0.5x fingers and at 6 bits with 2x fingers), one
+sets every length to 0.15 um, and six move every value by up to 20 % at once (seed 2026). `make gds`
+builds each as cell `uwb_pg_CASE` under `build/size_cases`, and `signoff/uwb_pg_sizes.toml`, written
+by the same command, judges them by drc, lvs and extraction, with no testbenches.
+
+The run of `signoff run signoff/uwb_pg_sizes.toml` on the sources of 3ff54ed with this change's
+generator, 2026-12-23, signoff 1.6c, gave:
+
+| case | verdict | what fails |
+|---|---|---|
+| `combined_1` to `combined_6` | clean: drc, lvs and extraction | |
+| `fingers_double`, `lengths_015`, `lengths_long` | clean | |
+| `mim_least`, `mim_most`, `trim_least` | clean | |
+| `fingers_one` | dirty | the one-finger shaping devices: via and metal rules on their drain plates (V1.a to V4.b1, M2.c1 to M5.c1, TM1.b), and lvs finds VDD shorted to VSS, so no extraction |
+| `widths_double` | dirty | NBL.a and TM1.b, and a device at (134.64, 4.56) um that reaches its net only through the substrate |
+| `trim_most` | refused, a tie | `[trim_load] wc = 2.4` with `[delay] wp = 4.4` |
+| `widths_half` | refused, a tie | `[trim_load] ws = 0.15` with `[delay] wn = 0.55` |
+
+A missing layout fails drc, lvs and extraction, so each refused case and each dirty one stands in
+`signoff/pending` under its own cell. The spec check has nothing to run here: signoff's analog kind
+asks for at least one `[[spec]]` row, and these cases have no testbench by design, so the spec check
+errors and its row in `signoff/pending` starts with 'tool:'.
+
+### One value at a time
+
+`make sizes` shows which single changes of the design file the generator draws as a clean layout.
+Each case changes one value of `designs/uwb_pg.toml` and leaves every other value as it stands. Widths
+are set to 0.8 and 1.2 times their value on the 5 nm grid, and lengths to 0.15 and 0.2 um. Finger
+counts and `[trim_load] bits` are set one lower and one higher (never to 0), and `c_o_units` and
+`c_d_units` two lower and two higher. The supply, the stage count, the MIM unit and the generated
+`[caps]` and `[trim]` figures are not sizes and are not changed. Each case is built under
+`build/sizes/CASE` and judged by `signoff run --only drc,lvs` on a configuration of its own. A case
+that cannot be judged makes the command fail, and the table is then not written.
+
+<!-- generated by `python -m sg13cells.sizing.sizes`; do not edit between these lines -->
+Each case changes one value of `designs/uwb_pg.toml`, builds the layout and netlist, and runs `signoff run --only drc,lvs` on them (make sizes on the sources of 3ff54ed with this change's generator repairs (committed next), 2026-12-23, signoff 1.6c). Of 70 cases: 59 clean, 11 refused, 0 dirty.
+
+| case | key | old | new | verdict | message or failing rules |
+|---|---|---|---|---|---|
+| buffer_wn_x08 | `[buffer] wn` | 1.0 | 0.8 | clean |  |
+| buffer_wn_x12 | `[buffer] wn` | 1.0 | 1.2 | clean |  |
+| buffer_wp_x08 | `[buffer] wp` | 2.0 | 1.6 | clean |  |
+| buffer_wp_x12 | `[buffer] wp` | 2.0 | 2.4 | clean |  |
+| buffer_l_150nm | `[buffer] l` | 0.13 | 0.15 | clean |  |
+| buffer_l_200nm | `[buffer] l` | 0.13 | 0.2 | clean |  |
+| buffer_nf_minus1 | `[buffer] nf` | 2 | 1 | clean |  |
+| buffer_nf_plus1 | `[buffer] nf` | 2 | 3 | clean |  |
+| tap_buffer_wn_x08 | `[tap_buffer] wn` | 4.0 | 3.2 | clean |  |
+| tap_buffer_wn_x12 | `[tap_buffer] wn` | 4.0 | 4.8 | clean |  |
+| tap_buffer_wp_x08 | `[tap_buffer] wp` | 8.0 | 6.4 | refused | the layout can't be drawn at these sizes: the VDD stack on the tie at (5725, 7110) nm comes within Metal3's space of a tap bus |
+| tap_buffer_wp_x12 | `[tap_buffer] wp` | 8.0 | 9.6 | clean |  |
+| tap_buffer_l_150nm | `[tap_buffer] l` | 0.13 | 0.15 | refused | [tap_buffer] l = 0.15 must equal [delay] l = 0.13: each tap buffer sits over its delay stage, 1530 nm against 1020 nm, so that every tap wire is the same |
+| tap_buffer_l_200nm | `[tap_buffer] l` | 0.13 | 0.2 | refused | [tap_buffer] l = 0.2 must equal [delay] l = 0.13: each tap buffer sits over its delay stage, 1530 nm against 1020 nm, so that every tap wire is the same |
+| tap_buffer_nf_plus1 | `[tap_buffer] nf` | 1 | 2 | refused | [tap_buffer] nf = 2 must equal [delay] nf = 1: each tap buffer sits over its delay stage, 1530 nm against 1020 nm, so that every tap wire is the same |
+| nand2_wn_x08 | `[nand2] wn` | 10.0 | 8.0 | clean |  |
+| nand2_wn_x12 | `[nand2] wn` | 10.0 | 12.0 | refused | [nand2] wn = 12.0: wn = 12.0 um is outside the models' finger width range 0.15..10.0 um |
+| nand2_wp_x08 | `[nand2] wp` | 5.0 | 4.0 | clean |  |
+| nand2_wp_x12 | `[nand2] wp` | 5.0 | 6.0 | clean |  |
+| nand2_l_150nm | `[nand2] l` | 0.13 | 0.15 | clean |  |
+| nand2_l_200nm | `[nand2] l` | 0.13 | 0.2 | clean |  |
+| nor2_wn_x08 | `[nor2] wn` | 4.0 | 3.2 | refused | the layout can't be drawn at these sizes: the tap buses' tracks do not fit between the gate wires at 12470 nm and the gates' VDD ties at 14810 nm |
+| nor2_wn_x12 | `[nor2] wn` | 4.0 | 4.8 | clean |  |
+| nor2_wp_x08 | `[nor2] wp` | 10.0 | 8.0 | refused | the layout can't be drawn at these sizes: the tap buses' tracks do not fit between the gate wires at 12470 nm and the gates' VDD ties at 13610 nm |
+| nor2_wp_x12 | `[nor2] wp` | 10.0 | 12.0 | refused | [nor2] wp = 12.0: wp = 12.0 um is outside the models' finger width range 0.15..10.0 um |
+| nor2_l_150nm | `[nor2] l` | 0.13 | 0.15 | clean |  |
+| nor2_l_200nm | `[nor2] l` | 0.13 | 0.2 | clean |  |
+| mp1_w_x08 | `[mp1] w` | 4.2 | 3.36 | clean |  |
+| mp1_w_x12 | `[mp1] w` | 4.2 | 5.04 | clean |  |
+| mp1_l_150nm | `[mp1] l` | 0.13 | 0.15 | clean |  |
+| mp1_l_200nm | `[mp1] l` | 0.13 | 0.2 | clean |  |
+| mp1_nf_minus1 | `[mp1] nf` | 5 | 4 | clean |  |
+| mp1_nf_plus1 | `[mp1] nf` | 5 | 6 | clean |  |
+| mp2_w_x08 | `[mp2] w` | 4.2 | 3.36 | clean |  |
+| mp2_w_x12 | `[mp2] w` | 4.2 | 5.04 | clean |  |
+| mp2_l_150nm | `[mp2] l` | 0.13 | 0.15 | clean |  |
+| mp2_l_200nm | `[mp2] l` | 0.13 | 0.2 | clean |  |
+| mp2_nf_minus1 | `[mp2] nf` | 13 | 12 | clean |  |
+| mp2_nf_plus1 | `[mp2] nf` | 13 | 14 | clean |  |
+| mn1_w_x08 | `[mn1] w` | 2.1 | 1.68 | clean |  |
+| mn1_w_x12 | `[mn1] w` | 2.1 | 2.52 | clean |  |
+| mn1_l_150nm | `[mn1] l` | 0.13 | 0.15 | clean |  |
+| mn1_l_200nm | `[mn1] l` | 0.13 | 0.2 | clean |  |
+| mn1_nf_minus1 | `[mn1] nf` | 14 | 13 | clean |  |
+| mn1_nf_plus1 | `[mn1] nf` | 14 | 15 | clean |  |
+| mn2_w_x08 | `[mn2] w` | 2.1 | 1.68 | clean |  |
+| mn2_w_x12 | `[mn2] w` | 2.1 | 2.52 | clean |  |
+| mn2_l_150nm | `[mn2] l` | 0.13 | 0.15 | clean |  |
+| mn2_l_200nm | `[mn2] l` | 0.13 | 0.2 | clean |  |
+| mn2_nf_minus1 | `[mn2] nf` | 7 | 6 | clean |  |
+| mn2_nf_plus1 | `[mn2] nf` | 7 | 8 | clean |  |
+| delay_wn_x08 | `[delay] wn` | 1.1 | 0.88 | clean |  |
+| delay_wn_x12 | `[delay] wn` | 1.1 | 1.32 | clean |  |
+| delay_wp_x08 | `[delay] wp` | 4.4 | 3.52 | clean |  |
+| delay_wp_x12 | `[delay] wp` | 4.4 | 5.28 | clean |  |
+| delay_l_150nm | `[delay] l` | 0.13 | 0.15 | refused | [tap_buffer] l = 0.13 must equal [delay] l = 0.15: each tap buffer sits over its delay stage, 1020 nm against 1530 nm, so that every tap wire is the same |
+| delay_l_200nm | `[delay] l` | 0.13 | 0.2 | refused | [tap_buffer] l = 0.13 must equal [delay] l = 0.2: each tap buffer sits over its delay stage, 1020 nm against 1530 nm, so that every tap wire is the same |
+| delay_nf_plus1 | `[delay] nf` | 1 | 2 | refused | [tap_buffer] nf = 1 must equal [delay] nf = 2: each tap buffer sits over its delay stage, 1020 nm against 1530 nm, so that every tap wire is the same |
+| trim_load_bits_minus1 | `[trim_load] bits` | 5 | 4 | clean |  |
+| trim_load_bits_plus1 | `[trim_load] bits` | 5 | 6 | clean |  |
+| trim_load_ws_x08 | `[trim_load] ws` | 0.2 | 0.16 | clean |  |
+| trim_load_ws_x12 | `[trim_load] ws` | 0.2 | 0.24 | clean |  |
+| trim_load_wc_x08 | `[trim_load] wc` | 1.2 | 0.96 | clean |  |
+| trim_load_wc_x12 | `[trim_load] wc` | 1.2 | 1.44 | clean |  |
+| trim_load_l_150nm | `[trim_load] l` | 0.13 | 0.15 | clean |  |
+| trim_load_l_200nm | `[trim_load] l` | 0.13 | 0.2 | clean |  |
+| caps_c_o_units_minus2 | `[caps] c_o_units` | 10 | 8 | clean |  |
+| caps_c_o_units_plus2 | `[caps] c_o_units` | 10 | 12 | clean |  |
+| caps_c_d_units_minus2 | `[caps] c_d_units` | 8 | 6 | clean |  |
+| caps_c_d_units_plus2 | `[caps] c_d_units` | 8 | 10 | clean |  |
+<!-- end of the part generated by `python -m sg13cells.sizing.sizes` -->
+
+The refusals that are not ties are misses of the size range: `[tap_buffer] wp = 6.4`, where a VDD
+stack on the delay line's tie comes within Metal3's space of a tap bus, and `[nor2] wn = 3.2` and
+`[nor2] wp = 8.0`, where a shorter NOR2 leaves no room for the five tap-bus tracks between the gate
+wires and its VDD tie. `[nand2] wn = 12.0` and `[nor2] wp = 12.0` lie past the models' 10 um finger.
+
 ## Planted faults
 
 Two planted faults under `tests/cases/faults/` check that signoff's run catches a broken block. Each
