@@ -13,7 +13,7 @@ those of the design review table (`doc/design_review.rst`).
 | CLK | in | 1.2 V clock; one pulse follows each rising edge |
 | OUT | out | pulse into an external 50 ohm load |
 | LD | inout | node N; tie it to ground through the bondwire (1.5 nH) |
-| VDD, VSS | supply | 1.2 V and ground |
+| VDD, VSS | supply | 1.2 V and ground. The rows are met with VDD at 1.2 V. At the slow corners vpp fails its 250 mV just below 1.2 V, and at 1.08 V at both ss_bcs_hot and ss_wcs_hot. |
 | TRIM0..TRIM4 | in | static delay trim code, TRIM0 the least significant bit; tie each to VDD or VSS |
 
 ## Circuit
@@ -828,7 +828,8 @@ signoff only notes a stretch row. The `prr` testbench of the other two (`energy_
 - `inband_energy` misses where the peak moves towards a band edge, at the slow corners and at
   ff_bcs_cold.
 - `fpeak_supply` misses at 1.08 V at the slow corners and at 1.32 V at ff_bcs_cold, because the supply
-  moves the stage delay more than temperature does (`doc/sizing.md`, fpeak by cause).
+  moves the stage delay more than temperature does (`doc/sizing.md`, fpeak by cause). At 1.08 V vpp
+  also fails its 250 mV at ss_bcs_hot and ss_wcs_hot, and no locked row judges vpp away from 1.2 V.
 
 ## Crossings
 
