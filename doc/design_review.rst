@@ -319,7 +319,8 @@ where a check, fault or budget would misjudge, *low* for bookkeeping.
        tie, each under its own row of ``signoff/pending``); ``make sizes``, 59 of 70 single changes
        clean, 11 refused, none dirty (``doc/uwb_pg.md``, Size range)
    * - 39
-     - At the slow corners vpp fails its 250 mV just below 1.2 V; the documents gave VDD only as 1.2 V.
+     - At the slow corners vpp fails its 250 mV just below 1.2 V, where the documents gave VDD only as
+       1.2 V.
      - low
      - ``doc/uwb_pg.md`` states it.
-     - ``signoff sim`` of ``pulse`` at four supplies (commit message)
+     - ``signoff sim`` of ``pulse`` at four supplies (message of commit 431ddfb)
